@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------------------
+# Makefile  build, test and sign off the mbark cells
+# ---------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+PYTHON  ?= python3.11
+VENV    ?= .venv
+PY      := $(VENV)/bin/python
+
+export PDK        := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)
+export PATH       := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all install build test signoff pending clean
+
+all: build
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check \
+	    $$($(PY) -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Layouts and netlists
+# ---------------------------------------------------------------------------
+
+build: install
+	$(PY) -m mbark.build --out build
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: install
+	$(PY) -m pytest -q tests
+
+signoff: build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,191 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  findings against the driver plan and their state
+   ---------------------------------------------------------------------------
+
+=====================
+mbark design review
+=====================
+
+1 Plan review
+=============
+
+The driver plan was reviewed before design work started. Each finding below
+gives the failing case, its severity, the fix that the plan now carries and
+the test or run that must cover it. A state of *planned* means that the part
+it needs is not built yet, and the matching row stays in ``signoff/pending``.
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - 1.1
+     - Finger-by-finger extraction of M1 and M2 (about 480 PSP instances)
+       makes the 360 mismatch runs take about 4 hours on 2 cores.
+     - high
+     - CI budget set from measured single-run times on the extracted tile, at
+       most 45 minutes on 2 cores, with the levers of the plan in order.
+     - Timed runs and the README time table; planned (needs the extracted
+       tile).
+   * - 1.2
+     - IREF through a level-shift resistor put the pin at VC and left 75 mV
+       for the reference source at ss, -40 C, 1.08 V.
+     - high
+     - IREF flows straight into M3, VC comes from a separate branch, row
+       iref_headroom holds at least 0.25 V.
+     - supply bench iref_headroom_v at every corner, ripple bench at ss_hot;
+       planned.
+   * - 1.3
+     - COUT of 1 pF gives Rp of 138 ohm, and M2 reaches 2.09 V at ff_cold
+       against the 1.5 V device limit.
+     - high
+     - Rp of about 80 ohm (COUT near 1.7 pF), binding row vds_0dbm, stretch
+       row vds_p1db.
+     - p1db bench vds_0dbm_v and vds_p1db_v at ff_cold; planned.
+   * - 1.4
+     - The compound gmo11 of the cascode is 29 dB below a single device, so
+       dropping it cannot fail the driver check.
+     - high
+     - The model check also runs the single-device reference stage, held by
+       row volterra_reference.
+     - gmo11 fault entry on a clean and a patched copy; planned.
+   * - 1.5
+     - Plain derivatives double gm2 and go2 and flip the sign of gmb1, which
+       moves the prediction by 2.9 dB and hides the gmo11 fault.
+     - high
+     - Every coefficient is its Taylor coefficient of the paper's equation (11).
+     - extract.py on a B-source polynomial device within 2 percent; planned.
+   * - 1.6
+     - Ripple on VC moves the middle node by about 30 percent of the drain
+       path, which the model did not see.
+     - medium
+     - The gate of M2 is a further input of the compound device.
+     - Ripple transient with VC ideal and as built, model within 1 dB;
+       planned.
+   * - 1.7
+     - The memoryless form is zero over zero on the tile as built, because CIN
+       and COUT are open at DC.
+     - medium
+     - Evaluated on a DC-coupled copy of the stage.
+     - Unit test against a B-source device with known a10 and a11; planned.
+   * - 1.8
+     - Halving M1 loses 3.8 dB, not 6 dB, so the half-finger fault is caught
+       only while the lowest S21 is below about 13.8 dB.
+     - medium
+     - S21 follows its own trade-offs, and a fault that escapes stays a
+       listed miss.
+     - Fault patch with the sparam bench at three corners; planned.
+   * - 1.9
+     - 0.3 pF of extracted capacitance on the gate and RFIN takes S11 at
+       ff_cold from -12.1 dB to -9.96 dB.
+     - medium
+     - S11 sized with a 0.3 pF allowance and 3 dB of schematic margin at
+       ff_cold.
+     - sparam bench on the extracted tile at ff_cold; planned.
+   * - 1.10
+     - The locked pending list had no row for the driver's goals or for
+       crossings kept as rows.
+     - medium
+     - Rows driver:goals:* and mbark:crossing:* added to the locked list.
+     - Present in ``signoff/pending``; a run with an unmet goal must end OPEN,
+       planned with the first driver goal.
+
+2 Second review
+===============
+
+Four further cases were found by reading the plan and the specification.
+Case 2 was run as a short study on the kit's models. The others concern parts
+that are not built yet, so their rule is written here and into the pending
+row of the part.
+
+The cases of the second review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - 2.1
+     - The pmos mirror of the VC branch keeps about 0.1 V at ss, -40 C,
+       1.08 V, because VC rises towards 1 V there. It leaves saturation, VC
+       sags and passes ripple, and row iref_headroom does not see it.
+     - high
+     - The VC branch must keep its pmos in saturation with at least 50 mV of
+       VDS beyond VDSsat at 1.08 V, including ss at -40 C. The driver gets a
+       goal row on that margin, and the ripple bench runs at the slow, cold
+       crossing.
+     - Not built yet. Listed under ``driver:goals:*`` and
+       ``mbark:study:crossings``.
+   * - 2.2
+     - A cascoded pmos reference with fixed gate offsets from VDD runs at
+       93 uA at ss, -40 C and 219 uA at ff, 85 C against 150 uA at tt, so
+       every row would be judged at another IREF.
+     - high
+     - The benches bias the reference's pmos gates from a diode-connected
+       replica that carries the specified IREF, keeping the output devices at
+       transistor level. The port table states IREF with its tolerance, both
+       ends are run, and every bench prints IREF.
+     - Study ``benches/studies/iref_offset.sh`` (section 3). The benches are
+       not built yet, listed under ``mbark:bench:supply``.
+   * - 2.3
+     - The DC-coupled copy for the memoryless form drops 0.64 to 0.8 V across
+       its 80 ohm load at 8 to 10 mA, leaving M2 near triode, so a10 and a11
+       describe another operating point.
+     - medium
+     - A DC source of IDC times R is placed in series with the load resistor
+       so that the drain rests at the tile's bias, and a test asserts that
+       both operating points agree.
+     - Not built yet, listed under ``mbark:volterra:memoryless``.
+   * - 2.4
+     - A 0.3 nH source inductance is less than one bond wire. At 1 nH the
+       degeneration adds about 125 ohm in series with the gate and S21 falls
+       by about 3.6 dB.
+     - high
+     - LS is derived from the number of SRC pads, the wire length and the
+       board path, and rows s21, s11 and stability are held at the largest
+       and the smallest LS.
+     - Not built yet, listed under ``mbark:bench:sparam`` and
+       ``mbark:volterra:sizing``.
+
+3 Reference source study
+========================
+
+The reference of case 2.2 was simulated as a cascoded sg13_lv_pmos (two
+devices of 40 um, 0.5 um, 8 fingers) with gate offsets of 0.60 V and 0.75 V
+below VDD, set for 150 uA at tt, 27 C and 1.2 V into a pin held at 0.6 V.
+The run was ``benches/studies/iref_offset.sh`` with ngspice 45 and the kit's
+cornerMOSlv library. Its IREF at 1.08 V is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt
+     - 144.4 uA
+     - 150.0 uA
+     - 161.9 uA
+   * - ss
+     - 93.4 uA
+     - 103.1 uA
+     - 116.5 uA
+   * - ff
+     - 210.5 uA
+     - 209.9 uA
+     - 219.0 uA
+
+At the locked corners IREF is 116.5 uA at ss_hot and 212.7 uA at ff_cold
+(1.32 V), which is -22 and +42 percent of the intended current.

@@ -1,0 +1,5 @@
+* test case: cut off before .ends
+.subckt kit D G S B
+X0 S G D B sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p
++ ps=4.68u w=2u l=0.13u pre_layout=0
+X1 D G S B sg13_lv_nm

@@ -1,0 +1,53 @@
+# ---------------------------------------------------------------------------
+# test_kit_reference.py  kit PCell read-back and wiring
+# ---------------------------------------------------------------------------
+
+import gdstk
+import pytest
+
+from mbark import build
+from mbark.primitives import kit_reference, mos
+from mbark.tech import LAYER
+
+
+def test_core_equals_the_kit_pcell(tmp_path):
+    raw = build.draw_kit_pcell("kit", {"device": "nmos", "w": "32u", "l": "0.13u",
+                                       "ng": "16"}, tmp_path)
+    _, kit = kit_reference.read_core(raw)
+    size = mos.check_size(mos.MosSize("nmos", 2.0, 0.13, 16, 1.0))
+    ours = mos.draw_core(gdstk.Cell("ours"), size)
+    assert kit.width == pytest.approx(ours.width)
+    assert kit.length == pytest.approx(ours.length)
+    assert kit.activ_right == pytest.approx(ours.activ_right)
+    assert kit.strip_x == pytest.approx(ours.strip_x)
+    assert kit.gate_x == pytest.approx(ours.gate_x)
+
+
+def test_unknown_pcell_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no PCell"):
+        build.draw_kit_pcell("kit", {"device": "nokit_fet"}, tmp_path)
+
+
+def write(tmp_path, *cells):
+    library = gdstk.Library()
+    library.add(*cells)
+    path = tmp_path / "raw.gds"
+    library.write_gds(path)
+    return path
+
+
+def test_read_core_without_activ(tmp_path):
+    cell = gdstk.Cell("raw")
+    cell.add(gdstk.rectangle((0, 0), (1, 1), *LAYER["GatPoly"]))
+    with pytest.raises(ValueError, match="no Activ"):
+        kit_reference.read_core(write(tmp_path, cell))
+
+
+def test_read_core_with_two_top_cells(tmp_path):
+    with pytest.raises(ValueError, match="one top cell"):
+        kit_reference.read_core(write(tmp_path, gdstk.Cell("a"), gdstk.Cell("b")))
+
+
+def test_read_core_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        kit_reference.read_core(tmp_path / "absent.gds")

@@ -1,0 +1,99 @@
+<!--
+  ---------------------------------------------------------------------------
+  README.md  mbark layout generators for SG13G2 RF blocks
+  ---------------------------------------------------------------------------
+-->
+
+# mbark
+
+mbark is a library of layout generators for RF blocks on the IHP SG13G2 open
+PDK. Every primitive (transistors, cascode stack, mirror, common-centroid pair,
+guard ring, MIM bypass array and rppd resistor) is drawn by the project's own
+gdstk code, emits its own SPICE subcircuit, and is signed off alone at three
+sizes on the kit's DRC and LVS decks with Magic extraction. Wire widths and
+cut counts follow the kit's current-density limits.
+
+The library is proved on a 2.4 GHz cascode driver tile for a transmitter that
+shares its rail with a switching regulator. The tile must meet its gain,
+match, compression and current rows over corners and mismatch, and keep the
+50 mV supply ripple sideband at least 34 dBc below the carrier. A multiport
+Volterra model of supply rejection sizes the driver. The design documents are
+in `doc/`, and the open items are listed in `signoff/pending`.
+
+## 1 Set-up
+
+A fresh Debian machine with the tools of section 2 needs two commands. The
+first installs the Python environment, builds every layout and netlist from
+source and runs `signoff run` on every configuration. The second runs the
+tests.
+
+```
+make signoff
+make test
+```
+
+`.ci/run` does both, after installing the Debian packages that it uses
+(`make`, `python3.11`, `python3.11-venv`). The Python packages come from PyPI
+into `.venv`, with the versions pinned in `pyproject.toml`. Every package
+that the brief names is served, so none was replaced.
+
+## 2 Tools
+
+The following tools must be on the PATH. They are not installed by this
+project.
+
+| Tool      | Use                                                        |
+|-----------|------------------------------------------------------------|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches, faults |
+| KLayout   | the kit's DRC deck, and the kit's PCells in `klayout -zz`  |
+| Magic     | extraction, run by signoff                                 |
+| Netgen    | LVS, run by signoff                                        |
+| ngspice   | benches and studies, with PDK=ihp-sg13g2                   |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2`. The Makefile sets
+`PDK=ihp-sg13g2`, because the machine's default kit is another one.
+
+## 3 Sign-off
+
+`signoff` is the project's sign-off command, and the project writes no check
+that it makes. A configuration is signed off only when the last line of
+`signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which CI prints at the end of every
+run. The configurations are given in the following table.
+
+| Configuration              | Contents                                   |
+|----------------------------|--------------------------------------------|
+| `signoff/primitives.toml`  | primitive cells and the kit PCell comparison |
+
+The limits and corners are copies of the locked files, made with
+`rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares
+them with the lock.
+
+## 4 CI time
+
+CI runs `.ci/run` on a clean clone with an empty HOME. The measured step
+times are given in the following table.
+
+| Step     | Time  | Run                                                  |
+|----------|-------|------------------------------------------------------|
+| install  | 39 s  | `.ci/run` on a clean clone, 8 cores, 2026-12-23        |
+| test     | 10 s  | same run                                             |
+| build    | 3 s   | same run                                             |
+| signoff  | 11 s  | same run                                             |
+| total    | 63 s  | same run                                             |
+
+## 5 Repository
+
+The repository is laid out as follows.
+
+| Path                 | Contents                                           |
+|----------------------|----------------------------------------------------|
+| `mbark/tech.py`      | SG13G2 layers, rule values and current limits      |
+| `mbark/primitives/`  | one generator a file, and the library of sizes     |
+| `mbark/checks/`      | the project's own checks, such as the PCell comparison |
+| `mbark/build.py`     | writes every GDS and subcircuit into `build/`      |
+| `scripts/`           | KLayout scripts                                    |
+| `benches/`           | ngspice decks and studies                          |
+| `signoff/`           | configurations, locked limits, pending list        |
+| `tests/`             | pytest, with its written inputs in `cases/`         |
+| `doc/`               | datasheets and the design review                   |
