@@ -74,13 +74,15 @@ them with the lock.
 CI runs `.ci/run` on a clean clone with an empty HOME. The measured step
 times are given in the following table.
 
-| Step     | Time  | Run                                                  |
-|----------|-------|------------------------------------------------------|
-| install  | 39 s  | `.ci/run` on a clean clone, 8 cores, 2026-12-23        |
-| test     | 10 s  | same run                                             |
-| build    | 3 s   | same run                                             |
-| signoff  | 11 s  | same run                                             |
-| total    | 63 s  | same run                                             |
+| Step     | 8 cores | 2 cores | Run                                          |
+|----------|---------|---------|----------------------------------------------|
+| install  | 50 s    | 54 s    | `.ci/run` on a clean clone of b763c46        |
+| test     | 16 s    | 12 s    | same runs                                    |
+| build    | 5 s     | 4 s     | same runs                                    |
+| signoff  | 13 s    | 27 s    | same runs                                    |
+| total    | 84 s    | 97 s    | same runs                                    |
+
+The 2-core run was limited with `taskset -c 0,1`.
 
 ## 5 Repository
 
