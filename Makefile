@@ -13,7 +13,7 @@ export PATH       := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test signoff pending clean
+.PHONY: all install build test signoff pending mirror-mismatch cascode-tran clean
 
 all: build
 
@@ -54,6 +54,20 @@ signoff: build
 pending:
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+
+# ---------------------------------------------------------------------------
+# Studies outside CI
+# ---------------------------------------------------------------------------
+
+MIRROR_RUNS := build/signoff/primitives.sim.mirror/spec/mirror
+
+mirror-mismatch: build
+	signoff sim signoff/primitives.toml mirror --corner tt --samples 40
+	$(PY) -m mbark.checks.mismatch --runs $(MIRROR_RUNS) --samples 40 \
+	    --width 2 --length 0.13 --reference-fingers 4 --output-fingers 16 --nominal 4
+
+cascode-tran: build
+	time signoff sim signoff/primitives.toml cascode_tran --corner tt
 
 clean:
 	rm -rf build spec

@@ -32,8 +32,9 @@ The findings of the first review are listed in the following table.
      - high
      - CI budget set from measured single-run times on the extracted tile, at
        most 45 minutes on 2 cores, with the levers of the plan in order.
-     - Timed runs and the README time table; planned (needs the extracted
-       tile).
+     - README time table. The extracted cascode_nf240 alone has 480
+       devices and takes 165 s for 100 ns at 2.4 GHz on one core
+       (``make cascode-tran``). Timed runs of the tile are planned.
    * - 1.2
      - IREF through a level-shift resistor put the pin at VC and left 75 mV
        for the reference source at ss, -40 C, 1.08 V.

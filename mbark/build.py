@@ -12,9 +12,15 @@ import tomllib
 
 import gdstk
 
-from mbark.primitives import kit_reference, mos
+from mbark.primitives import cascode, centroid_pair, kit_reference, mirror, mos
 
-GENERATORS = {"mos": mos.generate, "kit_reference": kit_reference.generate}
+GENERATORS = {
+    "mos":           mos.generate,
+    "cascode":       cascode.generate,
+    "mirror":        mirror.generate,
+    "centroid_pair": centroid_pair.generate,
+    "kit_reference": kit_reference.generate,
+}
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIBRARY = pathlib.Path(__file__).parent / "primitives" / "library.toml"
 

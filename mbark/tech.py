@@ -28,6 +28,10 @@ LAYER = {
     "Metal2.text":  (10, 25),
     "pSD":          (14, 0),
     "Via1":         (19, 0),
+    "Via2":         (29, 0),
+    "Metal3":       (30, 0),
+    "Metal3.pin":   (30, 2),
+    "Metal3.text":  (30, 25),
     "NWell":        (31, 0),
     "TEXT":         (63, 0),
 }
@@ -119,6 +123,13 @@ RULE = {
     "V1.c":   0.01,
     "V1.c1":  0.05,
 
+    # 5.20 Via2 to Via4
+    "Vn.a":   0.19,
+    "Vn.b":   0.22,
+    "Vn.b1":  0.29,
+    "Vn.c":   0.005,
+    "Vn.c1":  0.05,
+
     # 7.2.2 ties
     "LU.a":   20.0,
     "LU.b":   20.0,
@@ -133,13 +144,18 @@ CURRENT = {
     "JMAXM1":    1.0,    # mA/um, Metal1 wider than 0.36 um
     "IMAXM2":    0.6,    # mA, Metal2 of 0.2 to 0.3 um
     "JMAXM2":    2.0,    # mA/um, Metal2 wider than 0.3 um
+    "IMAXM3":    0.6,    # mA, Metal3 of 0.2 to 0.3 um
+    "JMAXM3":    2.0,    # mA/um, Metal3 wider than 0.3 um
     "JMAXCNT":   0.3,    # mA a contact
     "JMAXVIA1":  0.4,    # mA a via
+    "JMAXVIA2":  0.4,    # mA a via
 }
 
-NARROW_LIMIT = {"Metal1": 0.36, "Metal2": 0.30}
+NARROW_LIMIT = {"Metal1": 0.36, "Metal2": 0.30, "Metal3": 0.30}
 METAL_NAME = {"Metal1": ("M1", "IMAXM1", "JMAXM1"),
-              "Metal2": ("M2", "IMAXM2", "JMAXM2")}
+              "Metal2": ("M2", "IMAXM2", "JMAXM2"),
+              "Metal3": ("M3", "IMAXM3", "JMAXM3")}
+CUT_LIMIT = {"Cont": "JMAXCNT", "Via1": "JMAXVIA1", "Via2": "JMAXVIA2"}
 
 
 class RuleError(ValueError):
@@ -182,7 +198,7 @@ def check_metal(layer, width, current_ma, what):
 
 def check_cuts(kind, count, current_ma, what):
     """Refuse fewer contacts or vias than the current needs."""
-    limit = {"Cont": "JMAXCNT", "Via1": "JMAXVIA1"}[kind]
+    limit = CUT_LIMIT[kind]
     needed = cuts_for(kind, current_ma)
     if count < needed:
         raise RuleError(f"{what}: {count} {kind} cuts carry at most "
@@ -192,7 +208,7 @@ def check_cuts(kind, count, current_ma, what):
 
 
 def cuts_for(kind, current_ma):
-    limit = {"Cont": "JMAXCNT", "Via1": "JMAXVIA1"}[kind]
+    limit = CUT_LIMIT[kind]
     return max(1, math.ceil(current_ma / CURRENT[limit] - 1e-9))
 
 

@@ -141,8 +141,8 @@ def test_netlist_models():
 # Port labels, on every cell of the library
 # ---------------------------------------------------------------------------
 
-METALS = {"Metal1": (LAYER["Metal1.pin"], LAYER["Metal1.text"]),
-          "Metal2": (LAYER["Metal2.pin"], LAYER["Metal2.text"])}
+METALS = {metal: (LAYER[f"{metal}.pin"], LAYER[f"{metal}.text"])
+          for metal in ("Metal1", "Metal2", "Metal3")}
 
 
 def labels_on_metal(cell):
@@ -169,13 +169,20 @@ def built(tmp_path_factory):
     return out, entries
 
 
+def subcircuit_ports(out, name):
+    text = (out / "spice" / f"{name}.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    return line.split()[2:]
+
+
 def test_every_port_labelled_on_metal(built):
     out, entries = built
     for entry in entries:
         library = gdstk.read_gds(str(out / "gds" / f"{entry['name']}.gds"))
         cell = library.top_level()[0]
         assert cell.name == entry["name"]
-        assert labels_on_metal(cell) == {"D", "G", "S", "B"}, entry["name"]
+        assert labels_on_metal(cell) == set(subcircuit_ports(out, entry["name"])), \
+            entry["name"]
 
 
 def test_label_check_sees_a_missing_label():
@@ -184,11 +191,11 @@ def test_label_check_sees_a_missing_label():
     assert labels_on_metal(cell) == {"D", "S", "B"}
 
 
-def test_subcircuit_ports(built):
+def test_mos_subcircuit_ports(built):
     out, entries = built
     for entry in entries:
-        text = (out / "spice" / f"{entry['name']}.spice").read_text()
-        assert f".subckt {entry['name']} D G S B" in text
+        if entry["generator"] in ("mos", "kit_reference"):
+            assert subcircuit_ports(out, entry["name"]) == ["D", "G", "S", "B"]
 
 
 def test_library_and_signoff_list_agree():

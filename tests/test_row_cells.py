@@ -1,0 +1,183 @@
+# ---------------------------------------------------------------------------
+# test_row_cells.py  cascode, mirror and pair generators
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from mbark import build
+from mbark.checks import spice
+from mbark.primitives import cascode, centroid_pair, guard_ring, mirror
+from mbark.tech import RuleError
+
+
+def devices(text, name):
+    return {device.name: device for device in spice.read(text, name).devices}
+
+
+# ---------------------------------------------------------------------------
+# Mirror
+# ---------------------------------------------------------------------------
+
+def make_mirror(**changes):
+    arguments = dict(name="dut", kind="nmos", width=2.0, length=0.13, unit_fingers=2,
+                     reference_units=2, output_units=[8], reference_ma=0.15)
+    arguments.update(changes)
+    return mirror.generate(**arguments)
+
+
+@pytest.mark.parametrize("reference, outputs", [(2, [8]), (1, [1]), (2, [2, 4]), (3, [1])])
+def test_mirror_ratio_in_netlist(reference, outputs):
+    _, text = make_mirror(reference_units=reference, output_units=outputs)
+    found = devices(text, "dut")
+    base = found["XREF"].parameters
+    for index, count in enumerate(outputs, 1):
+        out = found[f"XOUT{index}"].parameters
+        assert out["w"] / base["w"] == pytest.approx(count / reference)
+        assert out["ng"] / base["ng"] == pytest.approx(count / reference)
+        assert found[f"XOUT{index}"].nodes[1] == "REF"
+    assert found["XREF"].nodes[:2] == ["REF", "REF"]
+
+
+def test_mirror_dummies_tied_to_bulk():
+    _, text = make_mirror()
+    found = devices(text, "dut")
+    dummies = [device for name, device in found.items() if name.startswith("XDUMMY")]
+    assert len(dummies) == 2
+    for device in dummies:
+        drain, gate, source, bulk = device.nodes
+        assert (gate, source, bulk) == ("B", "B", "B")
+        assert drain == "S"
+
+
+def test_mirror_pattern_keeps_reference_central():
+    assert mirror.pattern(1, [4]) == ["OUT1", "OUT1", "REF", "OUT1", "OUT1"]
+    assert mirror.pattern(2, [1, 2]) == ["OUT2", "OUT1", "REF", "REF", "OUT2"]
+
+
+def test_mirror_current_past_contact_limit():
+    # a 0.3 um finger holds one contact, 0.3 mA; a unit's drain column takes
+    # both of its fingers, so the whole reference current
+    make_mirror(width=0.3, reference_units=1, output_units=[1], reference_ma=0.3)
+    with pytest.raises(RuleError, match="JMAXCNT"):
+        make_mirror(width=0.3, reference_units=1, output_units=[1], reference_ma=0.301)
+
+
+@pytest.mark.parametrize("changes, error", [
+    ({"kind": "nfet"}, ValueError),
+    ({"unit_fingers": 3}, ValueError),
+    ({"unit_fingers": 2.0}, TypeError),
+    ({"reference_units": 0}, ValueError),
+    ({"output_units": []}, TypeError),
+    ({"output_units": [1.5]}, TypeError),
+    ({"reference_ma": "150u"}, TypeError),
+    ({"width": 0.295}, RuleError),
+    ({"length": 0.125}, RuleError),
+])
+def test_mirror_garbled_argument(changes, error):
+    with pytest.raises(error):
+        make_mirror(**changes)
+
+
+def test_mirror_missing_argument():
+    with pytest.raises(TypeError):
+        mirror.generate("dut", "nmos", 2.0, 0.13, 2, 2, [8])
+
+
+# ---------------------------------------------------------------------------
+# Common-centroid pair
+# ---------------------------------------------------------------------------
+
+def test_pair_netlist():
+    _, text = centroid_pair.generate("dut", "nmos", 2.0, 0.5, 2, 2, 0.1)
+    found = devices(text, "dut")
+    assert found["XDA"].nodes == ["DA", "GA", "S", "B"]
+    assert found["XDB"].nodes == ["DB", "GB", "S", "B"]
+    assert found["XDA"].parameters["ng"] == found["XDB"].parameters["ng"] == 8
+
+
+@pytest.mark.parametrize("changes, error", [
+    ({"repeats": 0}, ValueError),
+    ({"repeats": "two"}, TypeError),
+    ({"current_ma": None}, TypeError),
+    ({"kind": "nokit"}, ValueError),
+])
+def test_pair_garbled_argument(changes, error):
+    arguments = dict(name="dut", kind="nmos", width=2.0, length=0.5, unit_fingers=2,
+                     repeats=1, current_ma=0.1)
+    arguments.update(changes)
+    with pytest.raises(error):
+        centroid_pair.generate(**arguments)
+
+
+# ---------------------------------------------------------------------------
+# Cascode
+# ---------------------------------------------------------------------------
+
+def test_cascode_netlist_has_a_middle_node_a_finger():
+    _, text = cascode.generate("dut", 2.0, 0.13, 4, 0.2)
+    found = devices(text, "dut")
+    assert len(found) == 8
+    for index in range(1, 5):
+        lower, upper = found[f"XL{index}"], found[f"XU{index}"]
+        assert lower.nodes == [f"M{index}", "G1", "S", "B"]
+        assert upper.nodes == ["D", "G2", f"M{index}", "B"]
+    assert " m=" not in text
+
+
+def test_cascode_largest_size_covers_the_driver():
+    sizes = [entry for entry in build.load() if entry["generator"] == "cascode"]
+    largest = max(sizes, key=lambda entry: entry["fingers"] * entry["width"])
+    assert largest["fingers"] >= 240 and largest["width"] >= 2.0
+
+
+def test_cascode_middle_diffusion_limit():
+    cascode.generate("dut", 1.0, 0.13, 2, 0.1, middle=0.18)
+    with pytest.raises(RuleError, match="Gat.b"):
+        cascode.generate("dut", 1.0, 0.13, 2, 0.1, middle=0.175)
+
+
+def test_cascode_current_past_contact_limit():
+    cascode.generate("dut", 0.3, 0.13, 2, 0.3)
+    with pytest.raises(RuleError, match="JMAXCNT"):
+        cascode.generate("dut", 0.3, 0.13, 2, 0.301)
+
+
+@pytest.mark.parametrize("arguments, error", [
+    (("dut", "2u", 0.13, 4, 0.2), TypeError),
+    (("dut", 2.0, 0.13, 0, 0.2), ValueError),
+    (("dut", 2.0, 0.13, 4, -0.2), ValueError),
+    (("dut", 0.25, 0.13, 4, 0.2), RuleError),
+    (("dut", 2.0, 0.13, 4), TypeError),
+])
+def test_cascode_garbled_or_missing_argument(arguments, error):
+    with pytest.raises(error):
+        cascode.generate(*arguments)
+
+
+# ---------------------------------------------------------------------------
+# Tie reach of a ring
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("activ, reach", [
+    ((1, 0.5, 2, 9.5), 2.0),     # x reach 2 below y reach 5
+    ((0.5, 1, 9.5, 2), 2.0),     # y reach 2 below x reach 5
+    ((8, 0.5, 9, 9.5), 2.0),     # near the right side instead of the left
+    ((0.5, 8, 9.5, 9), 2.0),     # near the top instead of the bottom
+])
+def test_tie_reach_in_both_orders(activ, reach):
+    assert guard_ring.tie_reach(activ, (0, 0, 10, 10)) == pytest.approx(reach)
+
+
+def test_tie_reach_wide_cell():
+    # a 44 um square leaves its centre 22 um from every side
+    assert guard_ring.tie_reach((0, 0, 44, 44), (0, 0, 44, 44)) == pytest.approx(22)
+    guard_ring.check_reach((0, 0, 40, 40), (0, 0, 40, 40), "ptap")
+    with pytest.raises(RuleError, match="LU.b"):
+        guard_ring.check_reach((0, 0, 40.02, 40.02), (0, 0, 40.02, 40.02), "ptap")
+    with pytest.raises(RuleError, match="LU.a"):
+        guard_ring.check_reach((0, 0, 40.02, 40.02), (0, 0, 40.02, 40.02), "ntap")
+
+
+def test_tie_reach_outside_ring():
+    with pytest.raises(ValueError):
+        guard_ring.tie_reach((0, 0, 11, 2), (0, 0, 10, 3))

@@ -84,6 +84,19 @@ times are given in the following table.
 
 The 2-core run was limited with `taskset -c 0,1`.
 
+The driver's benches will run on extracted netlists, where Magic gives every
+finger of the cascode stack its own device. The measured cost of that is
+given in the following table. These runs are not part of CI.
+
+| Item                                                   | Figure  | Run              |
+|--------------------------------------------------------|---------|------------------|
+| devices in the extracted cascode_nf240 (240 fingers)   | 480     | `signoff run signoff/primitives.toml` |
+| capacitors in the same netlist                         | 970     | same run         |
+| 100 ns transient at 2.4 GHz, 64 points a period, 1 core | 165 s  | `make cascode-tran` |
+
+At that rate one simulated microsecond of the stack alone costs about
+1650 s on one core.
+
 ## 5 Repository
 
 The repository is laid out as follows.
