@@ -266,10 +266,134 @@ the threshold term of 8.5 %, and the ratio of 4 and 16 fingers has
 large for a bias mirror, so the driver's M3 and its copies should be drawn
 longer or wider than the minimum.
 
-4 Composite cell sizes
-======================
+4 Guard ring
+============
 
-Every size below is built and signed off. The area and wiring capacitance are
+``mbark/primitives/guard_ring.py`` draws a closed tie ring round an inner
+rectangle: four overlapping sides of Activ and Metal1 with one row of
+contacts, in pSD for a ptap ring, or as N+ diffusion inside an NWell that
+covers the ring and its inside for an ntap ring. The width and the contact
+pitch are arguments. Every composite cell above uses the same ring, and the
+diffusion of a cell must lie within LU.a or LU.b (20 um) of it. The
+standalone ring cell has the one port B on Metal1.
+
+5 MIM bypass array
+==================
+
+``mbark/primitives/cmim_array.py`` draws rows and columns of square or
+rectangular cap_cmim units on one Metal5 bottom plate, which encloses every
+MIM by MIM.c (0.6 um). Each unit's top plate is TopMetal1, 0.35 um inside the
+MIM, joined to it by Vmim cuts at the kit PCell's 1.26 um pitch. The kit
+PCell's Vmim layer is used in place of TopVia1, as the layout rules allow
+inside a MIM, so the kit's extraction recognises every unit. The top plates
+are joined by 2 um TopMetal1 bridges along each row and up the first column.
+A unit may not exceed MIM.g (5625 um2), and a unit side must leave a top plate
+of TM1.a. A ptap ring surrounds the array and gives the substrate port B.
+
+The array has the ports PLUS (TopMetal1, the top plate) and MINUS (Metal5,
+the bottom plate). Its capacitance by hand is the kit's area coefficient of
+1.5 fF/um2 times the MIM area plus 0.04 fF/um times its perimeter, for each
+unit (the kit's cmim_core model). The three arrays were extracted with
+``signoff extract signoff/primitives.toml cmim_7 cmim_2p4 cmim_10p`` and
+measured by ngspice AC at 1 MHz with
+``python3 -m mbark.checks.capacitance build/extracted/CELL.spice CELL``. The
+results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Hand
+     - Extracted, ngspice
+     - Difference
+   * - cmim_7
+     - 1 of 7 um x 7 um
+     - 74.62 fF
+     - 75.94 fF
+     - +1.8 %
+   * - cmim_2p4
+     - 4 of 20 um x 20 um
+     - 2412.8 fF
+     - 2426.2 fF
+     - +0.56 %
+   * - cmim_10p
+     - 4 of 41 um x 41 um
+     - 10112 fF
+     - 10139 fF
+     - +0.27 %
+
+The extracted values are higher by the wiring capacitance between the plates
+that Magic adds, 1.3 fF in cmim_7 and 14.7 fF in cmim_10p.
+
+6 rppd resistor
+===============
+
+``mbark/primitives/rppd.py`` draws an rppd resistor as one or more straight
+bodies of GatPoly in pSD, each under SalBlock for its whole length and inside
+EXTBlock, with PolyRes over the body. Each head carries a row of contacts at
+exactly Rppd.c (0.2 um) from the SalBlock edge. Segments lie side by side at
+0.82 um spacing and are joined head to head in Metal1, so the subcircuit holds
+one rppd a segment in series. A ptap ring gives the substrate port B, which is
+the bulk terminal of the kit's rppd model.
+
+The length is given, or found from a target resistance with the kit model's
+own terms at the typical corner: 260 ohm/sq over an effective width of
+w + 0.012 um (0.006 um from the rppd subcircuit and 0.006 um from the xw of
+its r3_cmc card), and 35 um ohm over w at each head. Note that the value the
+kit's PCell prints on its label uses w + 0.006 um and so reads 1 % higher
+than the model simulates at 0.5 um. The generator refuses a width under
+Rppd.a, a body under Rppd.e and a design current above IMRPPD (1.2 mA/um).
+
+The three sizes were extracted by signoff and simulated at 10 mV by ngspice at
+the typical corner. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Body
+     - Target
+     - Extracted, ngspice
+   * - rppd_50
+     - 1 segment, 10 um x 1.655 um
+     - 50 ohm
+     - 49.98 ohm
+   * - rppd_1k
+     - 1 segment, 0.5 um x 1.695 um
+     - 1000 ohm
+     - 1000.7 ohm
+   * - rppd_5k
+     - 4 segments, 1 um x 4.595 um
+     - 5000 ohm
+     - 5002.1 ohm
+
+7 Geometric checks
+==================
+
+Extraction sees neither an open substrate ring nor a missing bypass unit, so
+``mbark/checks/geometry.py`` proves both from the GDS with KLayout's region
+operations. A ring is closed when its merged Activ, pSD and Metal1 are each
+one polygon with exactly one hole, and every enclosed cell lies inside that
+hole. A bypass array is present when the layout places each array of the
+schematic as often as the schematic does, with as many MIM units of the same
+size as the schematic's cap_cmim devices, each joined by Vmim to the top plate
+labelled PLUS and lying wholly on the Metal5 plate labelled MINUS. The module
+prints ring_closed and bypass_present as 0 or 1, and exits non-zero on a
+missing or unreadable file, cell, layer or label.
+
+Signoff's LVS refuses a schematic with no device, so the three ring cells
+cannot pass it. Their rows stay open in ``signoff/pending`` with a reason that
+starts with 'tool:', and the project's row ring_cells_closed stands in. It is
+met when every ring cell is closed and extracts as the one net B with no
+device. The project's row array_cells_present holds the three arrays to their
+own schematics. Both are printed by the signoff bench ``geometry``.
+
+8 Composite and passive cell sizes
+==================================
+
+Every size below is built and passes DRC and extraction, and every one but
+the ring cells passes LVS (section 7). The area and wiring capacitance are
 the figures of ``signoff run signoff/primitives.toml`` (signoff 1.6c, Magic
 extraction with capacitance only) on this revision.
 
@@ -326,9 +450,54 @@ extraction with capacitance only) on this revision.
      - 0.2 mA each
      - 229 um2
      - 38.0 fF
+   * - ring_small
+     - ptap ring round 5 um x 5 um, 0.3 um wide
+     - none
+     - 32.5 um2
+     - none
+   * - ring_medium
+     - ptap ring round 40 um x 20 um, 0.5 um wide, 0.5 um pitch
+     - none
+     - 867 um2
+     - none
+   * - ring_large
+     - ptap ring round 200 um x 60 um, 1 um wide, 0.68 um pitch
+     - none
+     - 12550 um2
+     - none
+   * - cmim_7
+     - 1 cap_cmim of 7 um x 7 um
+     - none
+     - 90.3 um2
+     - see section 5
+   * - cmim_2p4
+     - 4 cap_cmim of 20 um x 20 um
+     - none
+     - 1918 um2
+     - see section 5
+   * - cmim_10p
+     - 4 cap_cmim of 41 um x 41 um
+     - none
+     - 7362 um2
+     - see section 5
+   * - rppd_50
+     - rppd, 1 segment of 10 um
+     - none
+     - 55.4 um2
+     - see section 6
+   * - rppd_1k
+     - rppd, 1 segment of 0.5 um
+     - none
+     - 11.9 um2
+     - see section 6
+   * - rppd_5k
+     - rppd, 4 segments of 1 um
+     - none
+     - 64.1 um2
+     - see section 6
 
-5 Comparison with the kit PCell
-==============================
+9 Comparison with the kit PCells
+================================
 
 The size of nmos_nf16 is also drawn by the kit's SG13_dev ``nmos`` PCell in
 ``klayout -zz`` (``scripts/kit_pcell.py``). The PCell draws the diffusion, the
@@ -370,5 +539,37 @@ The extracted netlists of the two cells are equal line for line apart from
 their names, so mos_match is 1 and mos_wiring_ratio is 1.000. The wiring
 capacitance that the bench sums from the netlist agrees with signoff's own
 figure nmos_nf16.wiring_fF of 11.203 fF, and the bounding-box area with
-nmos_nf16.area_um2 of 47.255 um2. The MIM half of the comparison is not built
-yet and row pcell_mim is pending.
+nmos_nf16.area_um2 of 47.255 um2.
+
+The size of cmim_7 is also drawn by the kit's ``cmim`` PCell (7 um by 7 um).
+The PCell's plates and Vmim cuts are kept as drawn, and
+``kit_reference.py`` adds the ring and port labels that ``cmim_array.py``
+adds. The bench extracts both cells and measures each capacitance by ngspice
+AC at the bench's corner, and mim_match is 1 where the unit count, W and L
+agree exactly and the capacitances within 1 percent. The second table of the
+bench's report from the same run is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cmim_7
+     - kit_cmim_7
+   * - model
+     - cap_cmim
+     - cap_cmim
+   * - units
+     - 1
+     - 1
+   * - W, L
+     - 7 um, 7 um
+     - 7 um, 7 um
+   * - area (bounding box)
+     - 90.25 um2
+     - 90.25 um2
+   * - capacitance at tt
+     - 75.94 fF
+     - 75.94 fF
+
+The two extracted netlists are again equal apart from their names, so
+mim_match is 1.

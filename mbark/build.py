@@ -12,14 +12,19 @@ import tomllib
 
 import gdstk
 
-from mbark.primitives import cascode, centroid_pair, kit_reference, mirror, mos
+from mbark.primitives import (cascode, centroid_pair, cmim_array, guard_ring,
+                              kit_reference, mirror, mos, rppd)
 
 GENERATORS = {
     "mos":           mos.generate,
     "cascode":       cascode.generate,
     "mirror":        mirror.generate,
     "centroid_pair": centroid_pair.generate,
+    "guard_ring":    guard_ring.generate,
+    "cmim_array":    cmim_array.generate,
+    "rppd":          rppd.generate,
     "kit_reference": kit_reference.generate,
+    "kit_cmim":      kit_reference.generate_cmim,
 }
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIBRARY = pathlib.Path(__file__).parent / "primitives" / "library.toml"

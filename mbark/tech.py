@@ -33,6 +33,19 @@ LAYER = {
     "Metal3.pin":   (30, 2),
     "Metal3.text":  (30, 25),
     "NWell":        (31, 0),
+    "SalBlock":     (28, 0),
+    "HeatRes":      (52, 0),
+    "MIM":          (36, 0),
+    "Metal5":       (67, 0),
+    "Metal5.pin":   (67, 2),
+    "Metal5.text":  (67, 25),
+    "EXTBlock":     (111, 0),
+    "TopVia1":      (125, 0),
+    "TopMetal1":    (126, 0),
+    "TopMetal1.pin":  (126, 2),
+    "TopMetal1.text": (126, 25),
+    "PolyRes":      (128, 0),
+    "Vmim":         (129, 0),
     "TEXT":         (63, 0),
 }
 
@@ -129,6 +142,37 @@ RULE = {
     "Vn.b1":  0.29,
     "Vn.c":   0.005,
     "Vn.c1":  0.05,
+
+    # 5.13 SalBlock
+    "Sal.a":  0.42,
+    "Sal.b":  0.42,
+    "Sal.c":  0.20,
+    "Sal.d":  0.20,
+    "Sal.e":  0.20,
+
+    # 5.21, 5.22 TopVia1, TopMetal1
+    "TV1.a":  0.42,
+    "TV1.b":  0.42,
+    "TV1.c":  0.10,
+    "TV1.d":  0.42,
+    "TM1.a":  1.64,
+    "TM1.b":  1.64,
+
+    # 6.3 Rppd
+    "Rppd.a": 0.50,
+    "Rppd.b": 0.18,
+    "Rppd.c": 0.20,
+    "Rppd.d": 0.18,
+    "Rppd.e": 0.50,
+
+    # 6.11 MIM
+    "MIM.a":  1.14,
+    "MIM.b":  0.60,
+    "MIM.c":  0.60,
+    "MIM.d":  0.36,
+    "MIM.e":  0.60,
+    "MIM.f":  1.30,
+    "MIM.g":  5625.0,
 
     # 7.2.2 ties
     "LU.a":   20.0,

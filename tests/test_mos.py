@@ -142,7 +142,7 @@ def test_netlist_models():
 # ---------------------------------------------------------------------------
 
 METALS = {metal: (LAYER[f"{metal}.pin"], LAYER[f"{metal}.text"])
-          for metal in ("Metal1", "Metal2", "Metal3")}
+          for metal in ("Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1")}
 
 
 def labels_on_metal(cell):

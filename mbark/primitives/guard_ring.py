@@ -2,18 +2,40 @@
 # guard_ring.py  closed substrate or well tie ring
 # ---------------------------------------------------------------------------
 
+import gdstk
+
 from mbark.tech import RULE, RuleError
-from mbark.primitives.draw import cut_line, rect
+from mbark.primitives.draw import cut_line, port, rect
 
 RING_WIDTH = 0.30      # one contact row with Cnt.c each side
 PSD_GROW = 0.05        # pSD beyond the ring diffusion, above pSD.c1
 
 
-def draw_ring(cell, kind, inner, width=RING_WIDTH):
+def generate(name, inner_width, inner_height, width=RING_WIDTH, pitch=None,
+             kind="ptap"):
+    """Draw a ring around an empty inner rectangle; return (cell, subcircuit)."""
+    from mbark.primitives import row as rows
+    inner_width = rows._number(inner_width, "inner width")
+    inner_height = rows._number(inner_height, "inner height")
+    width = rows._number(width, "ring width")
+    if pitch is not None:
+        pitch = rows._number(pitch, "contact pitch")
+    smallest = RULE["Act.b"]
+    if min(inner_width, inner_height) < smallest - 1e-9:
+        raise RuleError(f"inner side {min(inner_width, inner_height)} um is below "
+                        f"Act.b = {smallest} um")
+    cell = gdstk.Cell(name)
+    draw_ring(cell, kind, (0, 0, inner_width, inner_height), width, pitch)
+    port(cell, "Metal1", "B", -width, 0, 0, inner_height)
+    return cell, f".subckt {name} B\n.ends {name}\n"
+
+
+def draw_ring(cell, kind, inner, width=RING_WIDTH, pitch=None):
     """Draw a tie ring whose diffusion starts at the inner box; return its outer box.
 
     kind "ptap" gives P+ diffusion in pSD, "ntap" gives N+ diffusion in an
-    NWell that covers the ring and everything inside it.
+    NWell that covers the ring and everything inside it. pitch is the contact
+    pitch, by default Cnt.a plus Cnt.b.
     """
     if kind not in ("ptap", "ntap"):
         raise ValueError(f"ring kind must be ptap or ntap, not {kind!r}")
@@ -34,12 +56,17 @@ def draw_ring(cell, kind, inner, width=RING_WIDTH):
         rect(cell, "Metal1", *side)
 
     cnt, space = RULE["Cnt.a"], RULE["Cnt.b"]
+    if pitch is not None:
+        if pitch - cnt < space - 1e-9:
+            raise RuleError(f"contact pitch {pitch} um leaves less than Cnt.b = "
+                            f"{space} um between contacts")
+        space = pitch - cnt
     inset = RULE["Cnt.c"]
     for side in sides[:2]:
         cut_line(cell, "Cont", side[0] + inset, side[2] - inset,
                  (side[1] + side[3]) / 2, cnt, space, vertical=False)
     for side in sides[2:]:
-        cut_line(cell, "Cont", side[1] + space, side[3] - space,
+        cut_line(cell, "Cont", side[1] + RULE["Cnt.b"], side[3] - RULE["Cnt.b"],
                  (side[0] + side[2]) / 2, cnt, space, vertical=True)
 
     if kind == "ptap":

@@ -1,15 +1,16 @@
 # ---------------------------------------------------------------------------
-# kit_reference.py  kit PCell device wired like an mbark cell
+# kit_reference.py  kit PCell devices wired like mbark cells
 # ---------------------------------------------------------------------------
 #
 # The kit's nmos PCell draws diffusion, gate fingers and contact columns but
 # joins nothing. Its shapes are kept as drawn and the same strap, bus and tie
 # wiring as mos.py is added around them, so that the two cells differ only in
-# the device that each generator draws.
+# the device that each generator draws. The cmim PCell is kept as drawn and
+# given the ring and port labels of cmim_array.py.
 
 import gdstk
 
-from mbark.primitives import mos
+from mbark.primitives import cmim_array, mos
 from mbark.tech import LAYER
 
 KEEP_DATATYPE = 0
@@ -67,3 +68,32 @@ def generate(name, raw, kind, current_ma):
     cell.add(*shapes)
     mos.wire(cell, size, core)
     return cell, mos.subcircuit(name, size)
+
+
+def read_cmim(path):
+    """Read a flattened kit cmim PCell; return its shapes and cmim_array.Units."""
+    library = gdstk.read_gds(str(path))
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: expected one top cell, found {len(tops)}")
+    layer, datatype = LAYER["MIM"]
+    mims = [polygon.bounding_box() for polygon in tops[0].polygons
+            if polygon.layer == layer and polygon.datatype == datatype]
+    if len(mims) != 1:
+        raise ValueError(f"{path}: expected one MIM, found {len(mims)}")
+    (x0, y0), (x1, y1) = mims[0]
+    if abs(x0) > 1e-6 or abs(y0) > 1e-6:
+        raise ValueError(f"{path}: the MIM does not start at the origin")
+    units = cmim_array.Units(round(x1, 4), round(y1, 4), 1, 1, [(0.0, 0.0)])
+    kept = [polygon.copy() for polygon in tops[0].polygons
+            if polygon.datatype == KEEP_DATATYPE and polygon.layer not in DROPPED_LAYERS]
+    return kept, units
+
+
+def generate_cmim(name, raw):
+    """Ring and label the kit cmim read from raw; return (cell, subcircuit text)."""
+    shapes, units = read_cmim(raw)
+    cell = gdstk.Cell(name)
+    cell.add(*shapes)
+    cmim_array.wire(cell, units)
+    return cell, cmim_array.subcircuit(name, units)

@@ -63,7 +63,7 @@ run. The configurations are given in the following table.
 
 | Configuration              | Contents                                   |
 |----------------------------|--------------------------------------------|
-| `signoff/primitives.toml`  | primitive cells and the kit PCell comparison |
+| `signoff/primitives.toml`  | primitive cells, the kit PCell comparison, the ring and array checks |
 
 The limits and corners are copies of the locked files, made with
 `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares
@@ -97,7 +97,17 @@ given in the following table. These runs are not part of CI.
 At that rate one simulated microsecond of the stack alone costs about
 1650 s on one core.
 
-## 5 Repository
+## 5 Studies
+
+Some runs stay outside CI, because no row uses them. They are started by the
+following make targets.
+
+| Target                 | Run                                                      |
+|------------------------|----------------------------------------------------------|
+| `make mirror-mismatch` | 40 mismatch samples of mirror_n4 at tt, against Pelgrom   |
+| `make cascode-tran`    | 100 ns carrier transient of the extracted cascode_nf240   |
+
+## 6 Repository
 
 The repository is laid out as follows.
 
