@@ -76,11 +76,11 @@ times are given in the following table.
 
 | Step     | 8 cores | 2 cores | Run                                          |
 |----------|---------|---------|----------------------------------------------|
-| install  | 50 s    | 54 s    | `.ci/run` on a clean clone of b763c46        |
-| test     | 16 s    | 12 s    | same runs                                    |
-| build    | 5 s     | 4 s     | same runs                                    |
-| signoff  | 13 s    | 27 s    | same runs                                    |
-| total    | 84 s    | 97 s    | same runs                                    |
+| install  | 38 s    | 43 s    | `.ci/run` on a clean clone of fe3a6f9        |
+| test     | 14 s    | 14 s    | same runs                                    |
+| build    | 8 s     | 7 s     | same runs                                    |
+| signoff  | 19 s    | 34 s    | same runs                                    |
+| total    | 79 s    | 98 s    | same runs                                    |
 
 The 2-core run was limited with `taskset -c 0,1`.
 
