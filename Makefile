@@ -13,7 +13,8 @@ export PATH       := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test signoff pending mirror-mismatch cascode-tran clean
+.PHONY: all install build test signoff pending mirror-mismatch cascode-tran \
+        volterra-reference clean
 
 all: build
 
@@ -68,6 +69,10 @@ mirror-mismatch: build
 
 cascode-tran: build
 	time signoff sim signoff/primitives.toml cascode_tran --corner tt
+
+volterra-reference: install
+	$(PY) -m mbark.volterra.check reference
+	$(PY) -m mbark.volterra.check reference --ripple-frequency 1e6
 
 clean:
 	rm -rf build spec

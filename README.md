@@ -33,7 +33,7 @@ make test
 ```
 
 `.ci/run` does both, after installing the Debian packages that it uses
-(`make`, `python3.11`, `python3.11-venv`). The Python packages come from PyPI
+(`make`, `patch`, `python3.11`, `python3.11-venv`). The Python packages come from PyPI
 into `.venv`, with the versions pinned in `pyproject.toml`. Every package
 that the brief names is served, so none was replaced.
 
@@ -106,6 +106,7 @@ following make targets.
 |------------------------|----------------------------------------------------------|
 | `make mirror-mismatch` | 40 mismatch samples of mirror_n4 at tt, against Pelgrom   |
 | `make cascode-tran`    | 100 ns carrier transient of the extracted cascode_nf240   |
+| `make volterra-reference` | model against transient on the single-device reference stage |
 
 ## 6 Repository
 
@@ -116,6 +117,7 @@ The repository is laid out as follows.
 | `mbark/tech.py`      | SG13G2 layers, rule values and current limits      |
 | `mbark/primitives/`  | one generator a file, and the library of sizes     |
 | `mbark/checks/`      | the project's own checks, such as the PCell comparison |
+| `mbark/volterra/`    | extraction, operators and checks of the supply-ripple model |
 | `mbark/build.py`     | writes every GDS and subcircuit into `build/`      |
 | `scripts/`           | KLayout scripts                                    |
 | `benches/`           | ngspice decks and studies                          |
