@@ -56,26 +56,35 @@ The findings of the first review are listed in the following table.
      - high
      - The model check also runs the single-device reference stage, held by
        row volterra_reference.
-     - gmo11 fault entry on a clean and a patched copy; planned.
+     - The reference stage is built: gmo11 carries 0.90 of its A11, and
+       dropping it moves the prediction by 16.2 dB (``doc/volterra.rst``).
+       Tests ``test_clean_copy_passes_the_gmo11_case`` and
+       ``test_dropped_gmo11_fails_the_gmo11_case``. The signoff fault entry
+       is planned with the driver's volterra bench.
    * - 1.5
      - Plain derivatives double gm2 and go2 and flip the sign of gmb1, which
        moves the prediction by 2.9 dB and hides the gmo11 fault.
      - high
      - Every coefficient is its Taylor coefficient of the paper's equation (11).
-     - extract.py on a B-source polynomial device within 2 percent; planned.
+     - ``test_extraction_within_two_percent`` and
+       ``test_taylor_factors_and_signs`` on the polynomial device, and
+       ``test_operators_match_transient`` within 0.5 dB.
    * - 1.6
      - Ripple on VC moves the middle node by about 30 percent of the drain
        path, which the model did not see.
      - medium
      - The gate of M2 is a further input of the compound device.
-     - Ripple transient with VC ideal and as built, model within 1 dB;
+     - ``test_compound_device_with_ripple_on_both_gates`` on a two-gate
+       polynomial device, with none and 30 percent of the ripple on the
+       second gate. The driver's transient with VC ideal and as built is
        planned.
    * - 1.7
      - The memoryless form is zero over zero on the tile as built, because CIN
        and COUT are open at DC.
      - medium
      - Evaluated on a DC-coupled copy of the stage.
-     - Unit test against a B-source device with known a10 and a11; planned.
+     - ``test_memoryless_coefficients`` on a B-source circuit with known a10
+       and a11, and ``test_memoryless_zero_over_zero_refused``.
    * - 1.8
      - Halving M1 loses 3.8 dB, not 6 dB, so the half-finger fault is caught
        only while the lowest S21 is below about 13.8 dB.
@@ -102,9 +111,10 @@ The findings of the first review are listed in the following table.
 ===============
 
 Four further cases were found by reading the plan and the specification.
-Case 2 was run as a short study on the kit's models. The others concern parts
-that are not built yet, so their rule is written here and into the pending
-row of the part.
+Case 2 was run as a short study on the kit's models, and the fix of case 3 is
+built into the model's DC-coupled copy and shown on the reference stage. The
+parts that cases 1, 2 and 4 concern are not built yet, so their rule is
+written here and into the pending row of the part.
 
 The cases of the second review are listed in the following table.
 
@@ -147,7 +157,11 @@ The cases of the second review are listed in the following table.
      - A DC source of IDC times R is placed in series with the load resistor
        so that the drain rests at the tile's bias, and a test asserts that
        both operating points agree.
-     - Not built yet, listed under ``mbark:volterra:memoryless``.
+     - ``check.dc_copy`` puts the DC source in series and refuses a copy
+       whose drain lies more than 5 mV from the stage's
+       (``test_dc_copy_rests_at_the_stage_bias``,
+       ``test_dc_copy_without_lift_falls_by_i_r``). The driver's copy is not
+       built yet.
    * - 2.4
      - A 0.3 nH source inductance is less than one bond wire. At 1 nH the
        degeneration adds about 125 ohm in series with the gate and S21 falls
