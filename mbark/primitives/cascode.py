@@ -10,12 +10,11 @@
 
 import gdstk
 
-from mbark.tech import (RULE, RuleError, check_cuts, check_metal, metal_width_for,
-                        snap_up)
-from mbark.primitives import guard_ring, row as rows
-from mbark.primitives.draw import cut_count, cut_line, port, rect
+from mbark.tech import RULE, RuleError, check_cuts, check_metal, metal_width_for, snap_up
+from mbark.primitives import arguments, columns, guard_ring
+from mbark.primitives.columns import STRIP
+from mbark.primitives.draw import cut_line, port, rect
 
-STRIP = 0.21          # Metal1 on a column, wide enough for Via1
 STRAP = 0.26          # Metal1 gate strap, one contact row with M1.c1 each side
 BAR = 0.30            # poly bar, one contact row with Cnt.d each side
 BUS_GAP = 0.30        # Metal2 bus beyond the gate strap, to keep coupling down
@@ -28,17 +27,14 @@ def generate(name, width, length, fingers, current_ma, middle=None):
     fingers counts the lower (or upper) gates; middle is the uncontacted
     diffusion between the two gates of a finger, Gat.b by default.
     """
-    width = rows._number(width, "finger width")
-    length = rows._number(length, "gate length")
-    fingers = rows._count(fingers, "fingers")
-    current_ma = rows._number(current_ma, "design current")
+    width, length = arguments.finger(width, length)
+    fingers = arguments.count(fingers, "fingers")
+    current_ma = arguments.number(current_ma, "design current")
     if current_ma < 0:
         raise ValueError(f"design current must not be negative, not {current_ma}")
-    middle = RULE["Gat.b"] if middle is None else rows._number(middle, "middle diffusion")
+    middle = RULE["Gat.b"] if middle is None else arguments.number(middle, "middle diffusion")
     if middle < RULE["Gat.b"] - 1e-9:
         raise RuleError(f"middle diffusion {middle} um is below Gat.b = {RULE['Gat.b']} um")
-    probe = rows.Row("nmos", width, length, ["X"], 2, {"X": rows.Device("X", "G", 0.0)})
-    rows.check(probe)
 
     cell = gdstk.Cell(name)
     draw(cell, width, length, fingers, current_ma, middle)
@@ -82,22 +78,11 @@ def draw(cell, width, length, fingers, current_ma, middle):
 
     # diffusion, contacts and strips
     cnt, cnt_space = RULE["Cnt.a"], RULE["Cnt.b"]
-    contacts = cut_count(width - 2 * RULE["Cnt.c"], cnt, cnt_space)
-    check_cuts("Cont", contacts, worst, "source or drain column")
-    check_metal("Metal1", STRIP, worst, "source or drain column")
-    rect(cell, "Activ", 0, 0, activ_right, width)
-    for x in column_x:
-        placed = cut_line(cell, "Cont", RULE["Cnt.c"], width - RULE["Cnt.c"], x,
-                          cnt, cnt_space, vertical=True)
-        strip_low = placed[0][1] - RULE["M1.c1"]
-        strip_high = placed[-1][3] + RULE["M1.c1"]
     via, via_space = RULE["V1.a"], RULE["V1.b"]
-    via_span = max(strip_high - strip_low, via + 2 * RULE["V1.c1"]) - 2 * RULE["V1.c1"]
-    vias = cut_count(via_span, via, via_space)
-    via_low = (strip_low + strip_high) / 2 - via_span / 2
-    via_high = via_low + via_span
-    strip_low = min(strip_low, via_low - RULE["V1.c1"])
-    strip_high = max(strip_high, via_high + RULE["V1.c1"])
+    rect(cell, "Activ", 0, 0, activ_right, width)
+    extent = columns.draw(cell, column_x, width, worst)
+    strip_low, strip_high = extent.strip_low, extent.strip_high
+    via_low, via_high, vias = extent.via_low, extent.via_high, extent.vias
     check_cuts("Via1", vias, worst, "source or drain column")
     riser = metal_width_for("Metal2", worst)
     check_metal("Metal2", riser, worst, "column riser")

@@ -4,7 +4,7 @@
 
 import gdstk
 
-from mbark.primitives import row as rows
+from mbark.primitives import arguments, row as rows
 
 
 def pattern(repeats):
@@ -14,8 +14,8 @@ def pattern(repeats):
 
 def generate(name, kind, width, length, unit_fingers, repeats, current_ma):
     """Draw the pair and return (cell, subcircuit text); current is per device."""
-    repeats = rows._count(repeats, "repeats")
-    current_ma = rows._number(current_ma, "current")
+    repeats = arguments.count(repeats, "repeats")
+    current_ma = arguments.number(current_ma, "current")
     devices = {"DA": rows.Device("DA", "GA", current_ma),
                "DB": rows.Device("DB", "GB", current_ma)}
     row = rows.Row(kind, width, length, pattern(repeats), unit_fingers, devices)

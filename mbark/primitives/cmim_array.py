@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import gdstk
 
 from mbark.tech import RULE, RuleError, snap_down
-from mbark.primitives import guard_ring, row as rows
+from mbark.primitives import arguments, guard_ring
 from mbark.primitives.draw import cut_count, port, rect
 
 CARRIER_INSET = 0.35  # TopMetal1 plate inside the MIM, as the kit's PCell draws it
@@ -25,15 +25,14 @@ class Units:
 
 
 def check(width, length, rows_count, columns):
-    width = rows._number(width, "unit width")
-    length = rows._number(length, "unit length")
-    rows_count = rows._count(rows_count, "rows")
-    columns = rows._count(columns, "columns")
+    width = arguments.number(width, "unit width")
+    length = arguments.number(length, "unit length")
+    rows_count = arguments.count(rows_count, "rows")
+    columns = arguments.count(columns, "columns")
     for value, what in ((width, "unit width"), (length, "unit length")):
         if value < RULE["MIM.a"] - 1e-9:
             raise RuleError(f"{what} {value} um is below MIM.a = {RULE['MIM.a']} um")
-        if abs(value / 0.005 - round(value / 0.005)) > 1e-6:
-            raise RuleError(f"{what} {value} um is off the 5 nm grid")
+        arguments.on_grid(value, what)
     area = width * length
     if area > RULE["MIM.g"] + 1e-9:
         raise RuleError(f"unit of {area:.1f} um2 is above MIM.g = {RULE['MIM.g']} um2")

@@ -5,6 +5,7 @@
 import gdstk
 
 from mbark.tech import RULE, RuleError
+from mbark.primitives import arguments
 from mbark.primitives.draw import cut_line, port, rect
 
 RING_WIDTH = 0.30      # one contact row with Cnt.c each side
@@ -14,12 +15,11 @@ PSD_GROW = 0.05        # pSD beyond the ring diffusion, above pSD.c1
 def generate(name, inner_width, inner_height, width=RING_WIDTH, pitch=None,
              kind="ptap"):
     """Draw a ring around an empty inner rectangle; return (cell, subcircuit)."""
-    from mbark.primitives import row as rows
-    inner_width = rows._number(inner_width, "inner width")
-    inner_height = rows._number(inner_height, "inner height")
-    width = rows._number(width, "ring width")
+    inner_width = arguments.number(inner_width, "inner width")
+    inner_height = arguments.number(inner_height, "inner height")
+    width = arguments.number(width, "ring width")
     if pitch is not None:
-        pitch = rows._number(pitch, "contact pitch")
+        pitch = arguments.number(pitch, "contact pitch")
     smallest = RULE["Act.b"]
     if min(inner_width, inner_height) < smallest - 1e-9:
         raise RuleError(f"inner side {min(inner_width, inner_height)} um is below "

@@ -4,7 +4,7 @@
 
 import gdstk
 
-from mbark.primitives import row as rows
+from mbark.primitives import arguments, row as rows
 
 
 def pattern(reference_units, output_units):
@@ -23,11 +23,11 @@ def generate(name, kind, width, length, unit_fingers, reference_units, output_un
     The reference is diode-connected inside the cell. Output k carries
     output_units[k] / reference_units times the reference current.
     """
-    reference_units = rows._count(reference_units, "reference units")
+    reference_units = arguments.count(reference_units, "reference units")
     if not isinstance(output_units, (list, tuple)) or not output_units:
         raise TypeError(f"output units must be a list of counts, not {output_units!r}")
-    output_units = [rows._count(count, "output units") for count in output_units]
-    reference_ma = rows._number(reference_ma, "reference current")
+    output_units = [arguments.count(count, "output units") for count in output_units]
+    reference_ma = arguments.number(reference_ma, "reference current")
     devices = {"REF": rows.Device("REF", "REF", reference_ma)}
     for index, count in enumerate(output_units, 1):
         devices[f"OUT{index}"] = rows.Device(f"OUT{index}", "REF",

@@ -3,13 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import math
-import numbers
 from dataclasses import dataclass
 
 import gdstk
 
 from mbark.tech import (RULE, RuleError, check_cuts, check_metal, metal1_space,
                         metal_width_for, snap_up)
+from mbark.primitives import arguments
 from mbark.primitives.draw import cut_count, cut_line, port, rect
 
 MODEL = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -37,43 +37,15 @@ class MosSize:
     drain_bus: float = None
 
 
-def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise TypeError(f"{what} must be a number, not {value!r}")
-    if not math.isfinite(value):
-        raise ValueError(f"{what} must be finite, not {value!r}")
-    return float(value)
-
-
-def _count(value, what):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-        raise TypeError(f"{what} must be a whole number, not {value!r}")
-    if value < 1:
-        raise ValueError(f"{what} must be at least 1, not {value}")
-    return int(value)
-
-
 def check_size(size):
     """Check the arguments against the rules before anything is drawn."""
     if size.kind not in MODEL:
         raise ValueError(f"kind must be nmos or pmos, not {size.kind!r}")
-    width = _number(size.width, "finger width")
-    length = _number(size.length, "gate length")
-    fingers = _count(size.fingers, "fingers")
-    current = _number(size.current_ma, "design current")
+    width, length = arguments.finger(size.width, size.length)
+    fingers = arguments.count(size.fingers, "fingers")
+    current = arguments.number(size.current_ma, "design current")
     if current < 0:
         raise ValueError(f"design current must not be negative, not {current}")
-
-    narrowest = RULE["Cnt.a"] + 2 * RULE["Cnt.c"]
-    if width < narrowest - 1e-9:
-        raise RuleError(f"finger width {width} um holds no contact: Cnt.a + "
-                        f"2 Cnt.c = {narrowest:.2f} um")
-    if length < RULE["Gat.a"] - 1e-9:
-        raise RuleError(f"gate length {length} um is below Gat.a = "
-                        f"{RULE['Gat.a']} um")
-    for value, what in ((width, "finger width"), (length, "gate length")):
-        if abs(value / 0.005 - round(value / 0.005)) > 1e-6:
-            raise RuleError(f"{what} {value} um is off the 5 nm grid")
     return MosSize(size.kind, width, length, fingers, current, size.contacts,
                    size.vias, size.source_bus, size.drain_bus)
 
@@ -152,7 +124,7 @@ def draw_core(cell, size):
 def contact_count(size):
     """Contacts a source or drain column, checked against JMAXCNT."""
     fit = cut_count(size.width - 2 * RULE["Cnt.c"], RULE["Cnt.a"], RULE["Cnt.b"])
-    contacts = fit if size.contacts is None else _count(size.contacts, "contacts")
+    contacts = fit if size.contacts is None else arguments.count(size.contacts, "contacts")
     check_cuts("Cont", contacts, max(strip_currents(size)), "source or drain strip")
     if contacts > fit:
         raise RuleError(f"{contacts} contacts do not fit a {size.width} um finger "
@@ -174,7 +146,7 @@ def wire(cell, size, core):
     via_span = max(width - 2 * RULE["Cnt.c"], via + 2 * RULE["V1.c1"]) - 2 * RULE["V1.c1"]
     via_fit = cut_count(via_span, via, via_space)
     drain_current = max(currents[1::2])
-    vias = via_fit if size.vias is None else _count(size.vias, "vias")
+    vias = via_fit if size.vias is None else arguments.count(size.vias, "vias")
     check_cuts("Via1", vias, drain_current, "drain strip")
     if vias > via_fit:
         raise RuleError(f"{vias} Via1 cuts do not fit a {width} um finger "
@@ -189,11 +161,11 @@ def wire(cell, size, core):
     # buses
     source_width = metal_width_for("Metal1", size.current_ma)
     if size.source_bus is not None:
-        source_width = _number(size.source_bus, "source bus width")
+        source_width = arguments.number(size.source_bus, "source bus width")
     check_metal("Metal1", source_width, size.current_ma, "source bus")
     drain_width = metal_width_for("Metal2", size.current_ma)
     if size.drain_bus is not None:
-        drain_width = _number(size.drain_bus, "drain bus width")
+        drain_width = arguments.number(size.drain_bus, "drain bus width")
     check_metal("Metal2", drain_width, size.current_ma, "drain bus")
 
     # strip ends

@@ -9,18 +9,16 @@
 # common source leaves on a Metal1 bus under the row. A dummy finger closes
 # each end, with its gate and outer column tied to the ring.
 
-import math
 from dataclasses import dataclass, field
 
-from mbark.tech import (RULE, RuleError, check_cuts, check_metal, metal_width_for,
-                        snap_up)
-from mbark.primitives import guard_ring
-from mbark.primitives.draw import cut_count, cut_line, port, rect
+from mbark.tech import RULE, RuleError, check_cuts, check_metal, metal_width_for, snap_up
+from mbark.primitives import arguments, columns, guard_ring
+from mbark.primitives.columns import STRIP
+from mbark.primitives.draw import cut_line, port, rect
 
 MODEL = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 RING = {"nmos": "ptap", "pmos": "ntap"}
 
-STRIP = 0.21          # Metal1 on a column, wide enough for Via1
 TRACK = 0.26          # Metal1 gate track, one contact row with M1.c1 each side
 RISER = 0.30          # poly riser, one contact with Cnt.d each side
 BAR = 0.20            # poly bar joining a unit's fingers
@@ -48,46 +46,20 @@ class Row:
     layout: dict = field(default_factory=dict)  # filled by draw
 
 
-def _count(value, what, minimum=1):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise TypeError(f"{what} must be a whole number, not {value!r}")
-    if value < minimum:
-        raise ValueError(f"{what} must be at least {minimum}, not {value}")
-    return value
-
-
-def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise TypeError(f"{what} must be a number, not {value!r}")
-    if not math.isfinite(value):
-        raise ValueError(f"{what} must be finite, not {value!r}")
-    return float(value)
-
-
 def check(row):
     """Check the row's arguments before anything is drawn."""
     if row.kind not in MODEL:
         raise ValueError(f"kind must be nmos or pmos, not {row.kind!r}")
-    row.width = _number(row.width, "finger width")
-    row.length = _number(row.length, "gate length")
-    _count(row.unit_fingers, "unit fingers", 2)
+    row.width, row.length = arguments.finger(row.width, row.length)
+    arguments.count(row.unit_fingers, "unit fingers", 2)
     if row.unit_fingers % 2:
         raise ValueError(f"unit fingers must be even, not {row.unit_fingers}")
-    narrowest = RULE["Cnt.a"] + 2 * RULE["Cnt.c"]
-    if row.width < narrowest - 1e-9:
-        raise RuleError(f"finger width {row.width} um holds no contact: Cnt.a + "
-                        f"2 Cnt.c = {narrowest:.2f} um")
-    if row.length < RULE["Gat.a"] - 1e-9:
-        raise RuleError(f"gate length {row.length} um is below Gat.a = "
-                        f"{RULE['Gat.a']} um")
-    for value, what in ((row.width, "finger width"), (row.length, "gate length")):
-        if abs(value / 0.005 - round(value / 0.005)) > 1e-6:
-            raise RuleError(f"{what} {value} um is off the 5 nm grid")
     unknown = set(row.units) - set(row.devices)
     if unknown:
         raise ValueError(f"units name unknown devices {sorted(unknown)}")
     for device in row.devices.values():
-        device.current_ma = _number(device.current_ma, f"current of {device.name}")
+        device.current_ma = arguments.number(device.current_ma,
+                                             f"current of {device.name}")
         if device.current_ma < 0:
             raise ValueError(f"current of {device.name} must not be negative")
         device.fingers = row.units.count(device.name) * row.unit_fingers
@@ -108,9 +80,9 @@ def draw(cell, row):
     width, length = row.width, row.length
     pitch = length + 2 * RULE["Cnt.f"] + RULE["Cnt.a"]
     fingers = len(row.units) * row.unit_fingers + 2
-    columns = fingers + 1
+    column_count = fingers + 1
     column_x = [RULE["Cnt.c"] + RULE["Cnt.a"] / 2 + index * pitch
-                for index in range(columns)]
+                for index in range(column_count)]
     gate_x = [RULE["Cnt.c"] + RULE["Cnt.a"] + RULE["Cnt.f"] + index * pitch
               for index in range(fingers)]
     activ_right = gate_x[-1] + length + RULE["Cnt.f"] + RULE["Cnt.a"] + RULE["Cnt.c"]
@@ -121,8 +93,8 @@ def draw(cell, row):
         finger_owner += [name] * row.unit_fingers
     finger_owner.append("dummy")
     column_net = []
-    for index in range(columns):
-        if index in (0, columns - 1):
+    for index in range(column_count):
+        if index in (0, column_count - 1):
             column_net.append("B")
         elif index % 2 == 1:
             column_net.append("S")
@@ -134,33 +106,19 @@ def draw(cell, row):
                       row.devices[owner].current_ma / row.devices[owner].fingers
                       for owner in finger_owner]
     column_current = []
-    for index in range(columns):
+    for index in range(column_count):
         left = finger_current[index - 1] if index > 0 else 0.0
         right = finger_current[index] if index < fingers else 0.0
         column_current.append(left + right)
 
     # contacts and strips
-    cnt, cnt_space = RULE["Cnt.a"], RULE["Cnt.b"]
-    contacts = cut_count(width - 2 * RULE["Cnt.c"], cnt, cnt_space)
     worst = max(column_current)
-    check_cuts("Cont", contacts, worst, "source or drain column")
-    check_metal("Metal1", STRIP, worst, "source or drain column")
     rect(cell, "Activ", 0, 0, activ_right, width)
-    strip_low = strip_high = None
-    for x in column_x:
-        placed = cut_line(cell, "Cont", RULE["Cnt.c"], width - RULE["Cnt.c"], x,
-                          cnt, cnt_space, vertical=True)
-        strip_low = placed[0][1] - RULE["M1.c1"]
-        strip_high = placed[-1][3] + RULE["M1.c1"]
-
-    # vias on drain columns
+    extent = columns.draw(cell, column_x, width, worst)
+    strip_low, strip_high = extent.strip_low, extent.strip_high
+    via_low, via_high, vias = extent.via_low, extent.via_high, extent.vias
+    cnt, cnt_space = RULE["Cnt.a"], RULE["Cnt.b"]
     via, via_space = RULE["V1.a"], RULE["V1.b"]
-    via_span = max(strip_high - strip_low, via + 2 * RULE["V1.c1"]) - 2 * RULE["V1.c1"]
-    vias = cut_count(via_span, via, via_space)
-    via_low = (strip_low + strip_high) / 2 - via_span / 2
-    via_high = via_low + via_span
-    strip_low = min(strip_low, via_low - RULE["V1.c1"])
-    strip_high = max(strip_high, via_high + RULE["V1.c1"])
     drain_columns = [index for index, net in enumerate(column_net) if net not in ("S", "B")]
     for index in drain_columns:
         check_cuts("Via1", vias, column_current[index], "drain column")
@@ -247,7 +205,7 @@ def draw(cell, row):
             drain_x.setdefault(net, []).append(x)
 
     # dummy gates to the outer columns
-    for finger, column in ((0, 0), (fingers - 1, columns - 1)):
+    for finger, column in ((0, 0), (fingers - 1, column_count - 1)):
         x_gate = gate_x[finger]
         x_col = column_x[column]
         left = min(x_gate, x_col - cnt / 2 - RULE["Cnt.d"])

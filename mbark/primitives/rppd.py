@@ -5,7 +5,7 @@
 import gdstk
 
 from mbark.tech import RULE, RuleError
-from mbark.primitives import guard_ring, row as rows
+from mbark.primitives import arguments, guard_ring
 from mbark.primitives.draw import cut_line, port, rect
 
 SHEET = 260.0          # ohm/sq, rsh_rppd of the kit's typical corner
@@ -34,21 +34,20 @@ def length_for(resistance, width, segments):
 
 
 def check(width, length, segments, resistance, current_ma):
-    width = rows._number(width, "width")
-    segments = rows._count(segments, "segments")
-    current_ma = rows._number(current_ma, "design current")
+    width = arguments.number(width, "width")
+    segments = arguments.count(segments, "segments")
+    current_ma = arguments.number(current_ma, "design current")
     if width < RULE["Rppd.a"] - 1e-9:
         raise RuleError(f"width {width} um is below Rppd.a = {RULE['Rppd.a']} um")
     if (length is None) == (resistance is None):
         raise TypeError("give exactly one of length and resistance")
     if resistance is not None:
-        length = length_for(rows._number(resistance, "resistance"), width, segments)
-    length = rows._number(length, "length")
+        length = length_for(arguments.number(resistance, "resistance"), width, segments)
+    length = arguments.number(length, "length")
     if length < RULE["Rppd.e"] - 1e-9:
         raise RuleError(f"body length {length} um is below Rppd.e = {RULE['Rppd.e']} um")
-    for value, what in ((width, "width"), (length, "length")):
-        if abs(value / 0.005 - round(value / 0.005)) > 1e-6:
-            raise RuleError(f"{what} {value} um is off the 5 nm grid")
+    arguments.on_grid(width, "width")
+    arguments.on_grid(length, "length")
     if current_ma > JMAX * width + 1e-9:
         raise RuleError(f"{current_ma} mA in {width} um of rppd is above IMRPPD = "
                         f"{JMAX} mA/um (Process Specification)")
