@@ -8,13 +8,11 @@
 import argparse
 import os
 import pathlib
-import shutil
-import subprocess
 import sys
 
 import klayout.db as db
 
-from mbark.checks import spice
+from mbark.checks import extracted, spice
 from mbark.tech import LAYER
 
 RING_LAYERS = ("Activ", "pSD", "Metal1")
@@ -257,6 +255,22 @@ def library(rings, arrays, gds, spice_folder, netlists):
     return results
 
 
+def ring_netlists(config, rings):
+    """Extracted netlists of the ring cells: $SIGNOFF_NETLIST for the bench's
+    own cell, signoff extract for the others."""
+    found = {}
+    own = os.environ.get("SIGNOFF_NETLIST")
+    if own:
+        names = _subcircuit_names(pathlib.Path(own).read_text())
+        for name in rings:
+            if name in names:
+                found[name] = pathlib.Path(own)
+    missing = [name for name in rings if name not in found]
+    if missing:
+        found.update(extracted.extract(config, missing, extracted.run_folder()))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring closure and bypass presence")
     parser.add_argument("--gds", required=True, help="a GDS, or with --library its folder")
@@ -301,32 +315,6 @@ def main(argv=None):
             print(f"geometry: {name}: {reason}", file=sys.stderr)
         print(f"{name} = {value}")
     return 0
-
-
-def ring_netlists(config, rings):
-    """Extracted netlists of the ring cells: $SIGNOFF_NETLIST for the bench's
-    own cell, signoff extract for the others."""
-    found = {}
-    own = os.environ.get("SIGNOFF_NETLIST")
-    if own:
-        names = _subcircuit_names(pathlib.Path(own).read_text())
-        for name in rings:
-            if name in names:
-                found[name] = pathlib.Path(own)
-    missing = [name for name in rings if name not in found]
-    if missing:
-        signoff = shutil.which("signoff")
-        if signoff is None:
-            raise RuntimeError("signoff is not on PATH")
-        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build")) / "extracted"
-        result = subprocess.run([signoff, "extract", "-j", "1", "--out",
-                                 str(folder / "logs"), "--to", str(folder), config,
-                                 *missing], capture_output=True, text=True)
-        if result.returncode != 0:
-            raise RuntimeError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-        for name in missing:
-            found[name] = folder / f"{name}.spice"
-    return found
 
 
 if __name__ == "__main__":

@@ -6,13 +6,11 @@ import argparse
 import math
 import os
 import pathlib
-import shutil
-import subprocess
 import sys
 
 import gdstk
 
-from mbark.checks import capacitance, spice
+from mbark.checks import capacitance, extracted, spice
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MIM_MODEL = "cap_cmim"
@@ -97,18 +95,6 @@ def bounding_area(gds, name):
     return (x1 - x0) * (y1 - y0)
 
 
-def extract(config, cells, folder):
-    """Extract cells with signoff into folder, which this run owns alone."""
-    signoff = shutil.which("signoff")
-    if signoff is None:
-        raise RuntimeError("signoff is not on PATH")
-    result = subprocess.run([signoff, "extract", "-j", "1", "--out", str(folder / "logs"),
-                             "--to", str(folder), config, *cells],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-
-
 MOS_ROWS = (("model", "model"), ("w_um", "W (um)"), ("l_um", "L (um)"),
             ("fingers", "fingers"), ("area_um2", "area (um2)"),
             ("wiring_ff", "wiring C (fF)"))
@@ -149,9 +135,9 @@ def main(argv=None):
     try:
         folder = options.netlists
         if folder is None:
-            folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build")) / "extracted"
+            folder = extracted.run_folder()
             wanted = [options.kit] + ([options.mim_ours, options.mim_kit] if mim else [])
-            extract(options.config, wanted, folder)
+            extracted.extract(options.config, wanted, folder)
         paths = {options.ours: options.ours_netlist or folder / f"{options.ours}.spice",
                  options.kit: folder / f"{options.kit}.spice"}
         summaries = {}
