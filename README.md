@@ -76,11 +76,11 @@ times are given in the following table.
 
 | Step     | 8 cores | 2 cores | Run                                          |
 |----------|---------|---------|----------------------------------------------|
-| install  | 38 s    | 43 s    | `.ci/run` on a clean clone of fe3a6f9        |
-| test     | 14 s    | 14 s    | same runs                                    |
-| build    | 8 s     | 7 s     | same runs                                    |
-| signoff  | 19 s    | 34 s    | same runs                                    |
-| total    | 79 s    | 98 s    | same runs                                    |
+| install  | 41 s    | 36 s    | `.ci/run` on a clean clone of 25e0d3c        |
+| test     | 17 s    | 16 s    | same runs                                    |
+| build    | 6 s     | 6 s     | same runs                                    |
+| signoff  | 19 s    | 31 s    | same runs                                    |
+| total    | 83 s    | 89 s    | same runs                                    |
 
 The 2-core run was limited with `taskset -c 0,1`.
 
