@@ -3,28 +3,21 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import math
-import os
 import pathlib
-import re
-import shutil
-import subprocess
 import sys
-import tempfile
+
+from mbark.volterra import ngspice
 
 FREQUENCY = 1e6
 TYPICAL = (".lib cornerCAP.lib cap_typ\n"
            ".lib cornerRES.lib res_typ\n"
            ".lib cornerMOSlv.lib mos_tt\n")
-RESULT = re.compile(r"^cap_ff\s*=\s*(\S+)")
 
 
 def measure(netlist, name, ports, plus="PLUS", header=TYPICAL):
     """Capacitance (fF) from port plus to every other port, which is grounded."""
     if plus not in ports:
         raise ValueError(f"{plus} is not a port of {name}: {ports}")
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
     nodes = ["drive" if port == plus else "0" for port in ports]
     deck = (f"* capacitance of {name}\n{header}"
             f".include {pathlib.Path(netlist).resolve()}\n"
@@ -35,22 +28,10 @@ def measure(netlist, name, ports, plus="PLUS", header=TYPICAL):
             f"let cap_ff = abs(imag(i(vac))) / (2 * pi * {FREQUENCY}) * 1e15\n"
             f"print cap_ff\n"
             f".endc\n.end\n")
-    spiceinit = (pathlib.Path(os.environ["PDK_ROOT"])
-                 / "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    with tempfile.TemporaryDirectory() as folder:
-        shutil.copy(spiceinit, pathlib.Path(folder) / ".spiceinit")
-        pathlib.Path(folder, "cap.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "cap.sp"], cwd=folder, text=True,
-                                capture_output=True,
-                                env=dict(os.environ, PDK="ihp-sg13g2"))
-    for line in result.stdout.splitlines():
-        match = RESULT.match(line.strip())
-        if match:
-            value = float(match.group(1))
-            if math.isfinite(value) and value > 0:
-                return value
-    raise RuntimeError(f"ngspice gave no capacitance for {name}:\n"
-                       f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    figures, _ = ngspice.run(deck, ["cap_ff"])
+    if figures["cap_ff"] <= 0:
+        raise RuntimeError(f"ngspice gave no capacitance for {name}")
+    return figures["cap_ff"]
 
 
 def ports_of(netlist, name):

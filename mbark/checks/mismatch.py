@@ -11,11 +11,10 @@ import math
 import os
 import pathlib
 import re
-import shutil
 import statistics
-import subprocess
 import sys
-import tempfile
+
+from mbark.volterra import ngspice
 
 PARAMETERS = ("delvto_mm", "factuo_mm", "dw_mm", "dl_mm")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -72,35 +71,22 @@ def sample_values(folder, figure, expected):
 # Sensitivities of one finger, by ngspice
 # ---------------------------------------------------------------------------
 
-def _drain_current(folder, kind, vgs, width_um, length_um):
-    model = f"sg13_lv_{kind}"
-    deck = folder / "point.sp"
-    deck.write_text(f"* one diode-connected finger\n"
-                    f".lib cornerMOSlv.lib mos_tt\n"
-                    f"VD d 0 {vgs}\n"
-                    f"XM d d 0 0 {model} w={width_um}u l={length_um}u ng=1\n"
-                    f".control\nop\nlet idrain = -i(vd)\nprint idrain\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
-                            capture_output=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) == "idrain":
-            return float(match.group(2))
-    raise RuntimeError(f"ngspice gave no drain current:\n{result.stdout}{result.stderr}")
+def _drain_current(kind, vgs, width_um, length_um):
+    deck = (f"* one diode-connected finger\n"
+            f".lib cornerMOSlv.lib mos_tt\n"
+            f"VD d 0 {vgs}\n"
+            f"XM d d 0 0 sg13_lv_{kind} w={width_um}u l={length_um}u ng=1\n"
+            f".control\nop\nlet idrain = -i(vd)\nprint idrain\n.endc\n.end\n")
+    figures, _ = ngspice.run(deck, ["idrain"])
+    return figures["idrain"]
 
 
 def sensitivities(kind, vgs, width_um, length_um):
     """gm/Id (1/V) and d ln Id / d ln L of one finger at vgs, at tt and 27 C."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    spiceinit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    with tempfile.TemporaryDirectory() as name:
-        folder = pathlib.Path(name)
-        shutil.copy(spiceinit, folder / ".spiceinit")
-        step = 0.001
-        base = _drain_current(folder, kind, vgs, width_um, length_um)
-        raised = _drain_current(folder, kind, vgs + step, width_um, length_um)
-        longer = _drain_current(folder, kind, vgs, width_um, length_um + 0.002)
+    step = 0.001
+    base = _drain_current(kind, vgs, width_um, length_um)
+    raised = _drain_current(kind, vgs + step, width_um, length_um)
+    longer = _drain_current(kind, vgs, width_um, length_um + 0.002)
     gm_id = (raised - base) / step / base
     length_gain = (longer - base) / base / (0.002 / length_um)
     return gm_id, length_gain

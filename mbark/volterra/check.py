@@ -165,15 +165,11 @@ def main(argv=None):
     try:
         coefficients, stage, levels = compare(REFERENCE, bench, drop=drop)
         gradient = slope(levels)
+        a10, a11, form = memoryless_dbc(REFERENCE, bench)
     except (ngspice.SpiceError, ValueError, KeyError) as error:
         print(f"check: {error}", file=sys.stderr)
         return 1
     print(report(coefficients, stage, levels, bench), end="")
-    try:
-        a10, a11, form = memoryless_dbc(REFERENCE, bench)
-    except (ngspice.SpiceError, ValueError) as error:
-        print(f"check: {error}", file=sys.stderr)
-        return 1
     print(f"memoryless a10 = {a10:.5g}, a11 = {a11:.5g}")
     print(f"memoryless_dbc = {form:.4f}")
     print(f"reference_error_db = {worst(levels).error_db:.4f}")
