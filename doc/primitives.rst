@@ -250,19 +250,24 @@ given in the following table.
    * - ratio sigma, relative
      - 4.56 %
    * - hand sigma, relative
-     - 4.96 %
+     - 4.71 %
    * - sampled over hand
-     - 0.92
+     - 0.97
 
 The hand figure uses the kit's one-sigma mismatch parameters of
 sg13_lv_nmos (delvto_mm 3.9 mV um, factuo_mm 0.5 % um, dw_mm 4 nm, dl_mm 2 nm,
 from the kit's MOS mismatch library) for each 2 um by 0.13 um finger, because
 Magic extracts every finger as a device with its own draw. The finger's gm/Id
-of 11.1 /V and its length sensitivity d ln Id / d ln L of +1.50 (the halo
+of 10.5 /V and its length sensitivity d ln Id / d ln L of +1.50 (the halo
 makes a longer finger carry more current) come from ngspice at the sampled
-reference voltage. One finger then has a current sigma of 8.9 %, dominated by
-the threshold term of 8.5 %, and the ratio of 4 and 16 fingers has
-8.9 % times the root of 1/4 + 1/16. Note that a sigma near 5 % at 0.13 um is
+reference voltage, with the gate stepped and the drain held, because a
+threshold error acts on VGS alone. One finger then has a current sigma of
+8.4 %, dominated by the threshold term of 8.0 %, and the ratio of 4 and 16
+fingers has 8.4 % times the root of 1/4 + 1/16. A test compares both
+sensitivities with a second calculation (the model's own gm over ids at the
+operating point, and a central difference of ln Id against ln L) at one
+nmos and one pmos point.
+Note that a sigma near 5 % at 0.13 um is
 large for a bias mirror, so the driver's M3 and its copies should be drawn
 longer or wider than the minimum.
 

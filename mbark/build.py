@@ -53,11 +53,18 @@ def draw_kit_pcell(name, parameters, out):
     raw = out / "pcell" / f"{name}.gds"
     raw.parent.mkdir(parents=True, exist_ok=True)
     raw.unlink(missing_ok=True)
+
+    # The kit's PCell library writes each preprocessed module to a fixed name
+    # in the temp folder and deletes it after import, so runs that share one
+    # can remove each other's file.
+    scratch = out / "pcell" / f"{name}.tmp"
+    shutil.rmtree(scratch, ignore_errors=True)
+    scratch.mkdir()
     command = [klayout, "-zz"]
     for key, value in parameters.items():
         command += ["-rd", f"{key}={value}"]
     command += ["-rd", f"out={raw}", "-r", str(ROOT / "scripts" / "kit_pcell.py")]
-    environment = dict(os.environ,
+    environment = dict(os.environ, TMPDIR=str(scratch.resolve()),
                        KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
     result = subprocess.run(command, env=environment, capture_output=True, text=True)
     if result.returncode != 0 or not raw.exists():

@@ -2,6 +2,8 @@
 # test_kit_reference.py  kit PCell read-back and wiring
 # ---------------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
+
 import gdstk
 import pytest
 
@@ -21,6 +23,21 @@ def test_core_equals_the_kit_pcell(tmp_path):
     assert kit.activ_right == pytest.approx(ours.activ_right)
     assert kit.strip_x == pytest.approx(ours.strip_x)
     assert kit.gate_x == pytest.approx(ours.gate_x)
+
+
+def test_four_kit_pcells_drawn_at_once(tmp_path):
+    sizes = [("a", "16u", "8"), ("b", "32u", "16"), ("c", "8u", "4"), ("d", "4u", "2")]
+
+    def draw(size):
+        name, width, fingers = size
+        return build.draw_kit_pcell(name, {"device": "nmos", "w": width, "l": "0.13u",
+                                           "ng": fingers}, tmp_path)
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        drawn = list(pool.map(draw, sizes))
+    for (name, _, fingers), raw in zip(sizes, drawn):
+        _, core = kit_reference.read_core(raw)
+        assert len(core.gate_x) == int(fingers), name
 
 
 def test_unknown_pcell_fails(tmp_path):

@@ -6,6 +6,7 @@ import math
 
 import pytest
 
+from mbark import ngspice
 from mbark.checks import mismatch
 
 
@@ -65,3 +66,39 @@ def test_main_fails_without_runs(tmp_path):
     assert mismatch.main(["--runs", str(tmp_path), "--width", "2", "--length", "0.13",
                           "--reference-fingers", "4", "--output-fingers", "16",
                           "--nominal", "4"]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Sensitivities against a second calculation
+# ---------------------------------------------------------------------------
+
+def operating_gm_over_id(kind, vgs, width_um, length_um):
+    sign = mismatch.POLARITY[kind]
+    device = f"@n.xm.nsg13_lv_{kind}"
+    deck = (f"* one finger, the model's own gm and ids\n"
+            f".lib cornerMOSlv.lib mos_tt\n"
+            f"VG g 0 {sign * vgs}\nVD d 0 {sign * vgs}\n"
+            f"XM d g 0 0 sg13_lv_{kind} w={width_um}u l={length_um}u ng=1\n"
+            f".control\nop\nlet ratio = abs({device}[gm] / {device}[ids])\n"
+            f"print ratio\n.endc\n.end\n")
+    figures, _ = ngspice.run(deck, ["ratio"])
+    return figures["ratio"]
+
+
+def central_length_gain(kind, vgs, width_um, length_um, share=0.01):
+    longer = mismatch.drain_current(kind, vgs, width_um, length_um * (1 + share))
+    shorter = mismatch.drain_current(kind, vgs, width_um, length_um * (1 - share))
+    return math.log(longer / shorter) / math.log((1 + share) / (1 - share))
+
+
+@pytest.mark.parametrize("kind, vgs", [("nmos", 0.6), ("pmos", 0.7)])
+def test_sensitivities_against_a_second_calculation(kind, vgs):
+    gm_id, length_gain = mismatch.sensitivities(kind, vgs, 2.0, 0.13)
+    assert gm_id == pytest.approx(operating_gm_over_id(kind, vgs, 2.0, 0.13), rel=0.02)
+    assert length_gain == pytest.approx(central_length_gain(kind, vgs, 2.0, 0.13),
+                                        rel=0.1)
+
+
+def test_drain_current_of_an_unknown_kind():
+    with pytest.raises(KeyError):
+        mismatch.drain_current("jfet", 0.6, 2.0, 0.13)

@@ -6,7 +6,7 @@ import pytest
 
 from mbark import build
 from mbark.checks import spice
-from mbark.primitives import cascode, centroid_pair, guard_ring, mirror
+from mbark.primitives import cascode, centroid_pair, guard_ring, mirror, row
 from mbark.tech import RuleError
 
 
@@ -60,6 +60,17 @@ def test_mirror_current_past_contact_limit():
     make_mirror(width=0.3, reference_units=1, output_units=[1], reference_ma=0.3)
     with pytest.raises(RuleError, match="JMAXCNT"):
         make_mirror(width=0.3, reference_units=1, output_units=[1], reference_ma=0.301)
+
+
+@pytest.mark.parametrize("width, run, rule", [
+    (0.815, 0.8, "Mn.b"),        # 0.205 um left against 0.21 on a short run
+    (0.785, 5.0, "Mn.e"),        # 0.235 um left against 0.24 beside a wide line
+])
+def test_riser_space_just_past_the_limit(width, run, rule):
+    pitch = 0.51                 # 0.13 um gate, the row's closest pitch
+    row.check_riser_space(pitch, width - 0.005, run)
+    with pytest.raises(RuleError, match=rule):
+        row.check_riser_space(pitch, width, run)
 
 
 @pytest.mark.parametrize("changes, error", [

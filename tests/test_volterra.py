@@ -11,7 +11,8 @@ import sys
 
 import pytest
 
-from mbark.volterra import check, extract, memoryless, ngspice, operators, transient
+from mbark import ngspice
+from mbark.volterra import check, extract, memoryless, operators, transient
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "cases"))
 import polynomial  # noqa: E402
@@ -213,6 +214,23 @@ def test_slope_by_hand():
     assert check.slope(levels) == pytest.approx(1.1)
     with pytest.raises(ValueError):
         check.slope(levels[:1])
+
+
+class FixedStage:
+    def sideband_dbc(self, w0, ws, ripple):
+        return 40.0
+
+
+@pytest.mark.parametrize("upper, lower", [(0.01, 0.005), (0.005, 0.01)])
+def test_sideband_power_by_hand(monkeypatch, upper, lower):
+    # the larger sideband of 10 mV peak into 50 ohm is 1 uW, -30 dBm
+    monkeypatch.setattr(transient, "model", lambda device, bench: (None, FixedStage()))
+    monkeypatch.setattr(transient, "run", lambda device, bench, rf, ripple: {
+        "carrier": 1.0, "upper": upper, "lower": lower})
+    _, _, (level,) = check.compare(None, transient.Bench(), levels=(-20.0,))
+    assert level.sideband_dbm == pytest.approx(-30.0, abs=1e-9)
+    assert level.transient_dbc == pytest.approx(40.0, abs=1e-9)
+    assert level.model_dbc == 40.0
 
 
 def test_amplitude_by_hand():

@@ -6,7 +6,7 @@ import argparse
 import pathlib
 import sys
 
-from mbark.volterra import ngspice
+from mbark import ngspice
 
 FREQUENCY = 1e6
 TYPICAL = (".lib cornerCAP.lib cap_typ\n"

@@ -14,7 +14,7 @@ import re
 import statistics
 import sys
 
-from mbark.volterra import ngspice
+from mbark import ngspice
 
 PARAMETERS = ("delvto_mm", "factuo_mm", "dw_mm", "dl_mm")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -71,22 +71,34 @@ def sample_values(folder, figure, expected):
 # Sensitivities of one finger, by ngspice
 # ---------------------------------------------------------------------------
 
-def _drain_current(kind, vgs, width_um, length_um):
-    deck = (f"* one diode-connected finger\n"
+POLARITY = {"nmos": 1.0, "pmos": -1.0}
+
+
+def drain_current(kind, vgs, width_um, length_um, vds=None):
+    """Drain current (A) of one finger at vgs and vds, at tt and 27 C."""
+    sign = POLARITY[kind]
+    vds = vgs if vds is None else vds
+    deck = (f"* one finger\n"
             f".lib cornerMOSlv.lib mos_tt\n"
-            f"VD d 0 {vgs}\n"
-            f"XM d d 0 0 sg13_lv_{kind} w={width_um}u l={length_um}u ng=1\n"
-            f".control\nop\nlet idrain = -i(vd)\nprint idrain\n.endc\n.end\n")
+            f"VG g 0 {sign * vgs}\n"
+            f"VD d 0 {sign * vds}\n"
+            f"XM d g 0 0 sg13_lv_{kind} w={width_um}u l={length_um}u ng=1\n"
+            f".control\nset numdgt=12\nop\nlet idrain = {-sign} * i(vd)\n"
+            f"print idrain\n.endc\n.end\n")
     figures, _ = ngspice.run(deck, ["idrain"])
     return figures["idrain"]
 
 
 def sensitivities(kind, vgs, width_um, length_um):
-    """gm/Id (1/V) and d ln Id / d ln L of one finger at vgs, at tt and 27 C."""
+    """gm/Id (1/V) and d ln Id / d ln L of one finger at vgs, at tt and 27 C.
+
+    The drain stays at the bias while the gate is stepped, because the
+    threshold error acts on VGS alone and a diode step would add gds.
+    """
     step = 0.001
-    base = _drain_current(kind, vgs, width_um, length_um)
-    raised = _drain_current(kind, vgs + step, width_um, length_um)
-    longer = _drain_current(kind, vgs, width_um, length_um + 0.002)
+    base = drain_current(kind, vgs, width_um, length_um)
+    raised = drain_current(kind, vgs + step, width_um, length_um, vds=vgs)
+    longer = drain_current(kind, vgs, width_um, length_um + 0.002)
     gm_id = (raised - base) / step / base
     length_gain = (longer - base) / base / (0.002 / length_um)
     return gm_id, length_gain

@@ -11,7 +11,8 @@
 
 from dataclasses import dataclass, field
 
-from mbark.tech import RULE, RuleError, check_cuts, check_metal, metal_width_for, snap_up
+from mbark.tech import (RULE, RuleError, check_cuts, check_metal, metal2_space,
+                        metal_width_for, snap_up)
 from mbark.primitives import arguments, columns, guard_ring
 from mbark.primitives.columns import STRIP
 from mbark.primitives.draw import cut_line, port, rect
@@ -71,6 +72,20 @@ def check(row):
     return row
 
 
+def check_riser_space(pitch, riser_width, run):
+    """Refuse Metal2 drain risers too wide for their two-finger pitch.
+
+    The 0.21 um column strip holds a column under IMAXM1, so risers stay at
+    Mn.a today. The check guards a wider strip or a shorter gate.
+    """
+    space = 2 * pitch - riser_width
+    needed = metal2_space(riser_width, riser_width, run)
+    if space < needed - 1e-9:
+        rule = {RULE["Mn.b"]: "Mn.b", RULE["Mn.e"]: "Mn.e"}.get(needed, "Mn.f")
+        raise RuleError(f"drain risers of {riser_width:.3f} um leave {space:.3f} um "
+                        f"on a {2 * pitch:.2f} um pitch, under {rule} = {needed} um")
+
+
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
@@ -124,9 +139,6 @@ def draw(cell, row):
         check_cuts("Via1", vias, column_current[index], "drain column")
     riser_m2 = max(metal_width_for("Metal2", column_current[index])
                    for index in drain_columns)
-    if 2 * pitch - riser_m2 < RULE["Mn.b"]:
-        raise RuleError(f"drain risers of {riser_m2} um break Mn.b on a "
-                        f"{2 * pitch:.2f} um pitch")
 
     # gate poly: fingers, unit bars and dummy heads
     bar_low = width + RULE["Gat.c"]
@@ -160,6 +172,9 @@ def draw(cell, row):
                     f"drain track of {name}")
         track_y[name] = (y, y + drain_width[name])
         y += drain_width[name] + RULE["Mn.e"]
+
+    riser_run = max(track_y[name][1] for name in drain_nets) - (via_low - RULE["Mn.c1"])
+    check_riser_space(pitch, riser_m2, riser_run)
 
     # units: poly bar, poly riser to the gate track
     start = 1

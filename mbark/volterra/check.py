@@ -9,7 +9,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from mbark.volterra import extract, memoryless, ngspice, operators, transient
+from mbark import ngspice
+from mbark.volterra import extract, memoryless, operators, transient
 
 LEVELS_DBM = (-30.0, -25.0, -20.0)
 RIPPLE = 0.05                # V, the specification's supply ripple

@@ -12,7 +12,7 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
-from mbark.volterra import ngspice
+from mbark import ngspice
 
 VARIABLES = ("vgs", "vds", "vsb", "vcs")
 STEPS = {"vgs": 0.01, "vds": 0.02, "vsb": 0.02, "vcs": 0.01}

@@ -11,7 +11,7 @@
 import math
 from dataclasses import dataclass
 
-from mbark.volterra import ngspice
+from mbark import ngspice
 
 MINIMUM = 1e-15
 

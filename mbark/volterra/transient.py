@@ -14,7 +14,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from mbark.volterra import extract, ngspice, operators
+from mbark import ngspice
+from mbark.volterra import extract, operators
 
 
 @dataclass

@@ -115,6 +115,7 @@ The repository is laid out as follows.
 | Path                 | Contents                                           |
 |----------------------|----------------------------------------------------|
 | `mbark/tech.py`      | SG13G2 layers, rule values and current limits      |
+| `mbark/ngspice.py`   | batch ngspice runs with the kit's set-up           |
 | `mbark/primitives/`  | one generator a file, and the library of sizes     |
 | `mbark/checks/`      | the project's own checks, such as the PCell comparison |
 | `mbark/volterra/`    | extraction, operators and checks of the supply-ripple model |
