@@ -11,10 +11,10 @@ export PDK        := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 export PATH       := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/driver.toml
 
 .PHONY: all install build test signoff pending mirror-mismatch cascode-tran \
-        volterra-reference clean
+        volterra-reference stability-study bias-study clean
 
 all: build
 
@@ -36,6 +36,8 @@ $(VENV)/.installed: pyproject.toml
 
 build: install
 	$(PY) -m mbark.build --out build
+	$(PY) -m mbark.driver.netlist --sizes mbark/driver/sizes.toml --out build
+	$(PY) -m mbark.driver.package --sizes mbark/driver/sizes.toml --out build/spice/package.spice
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -73,6 +75,18 @@ cascode-tran: build
 volterra-reference: install
 	$(PY) -m mbark.volterra.check reference
 	$(PY) -m mbark.volterra.check reference --ripple-frequency 1e6
+
+stability-study: install
+	for trial in benches/studies/stability/*.toml; do \
+	    $(PY) benches/studies/stability.py $$trial || exit 1; \
+	done
+	$(PY) benches/studies/stability.py --corners ff_cold ss_hot tt
+
+bias-study: install
+	for trial in benches/studies/bias/*.toml; do \
+	    $(PY) benches/studies/bias.py $$trial || exit 1; \
+	done
+	$(PY) benches/studies/bias.py
 
 clean:
 	rm -rf build spec

@@ -113,8 +113,9 @@ The findings of the first review are listed in the following table.
 Four further cases were found by reading the plan and the specification.
 Case 2 was run as a short study on the kit's models, and the fix of case 3 is
 built into the model's DC-coupled copy and shown on the reference stage. The
-parts that cases 1, 2 and 4 concern are not built yet, so their rule is
-written here and into the pending row of the part.
+driver schematic, its benches and the package model now carry the fixes of
+cases 1, 2 and 4, and the driver's own DC-coupled copy waits for the sizing
+from the model.
 
 The cases of the second review are listed in the following table.
 
@@ -132,23 +133,30 @@ The cases of the second review are listed in the following table.
        1.08 V, because VC rises towards 1 V there. It leaves saturation, VC
        sags and passes ripple, and row iref_headroom does not see it.
      - high
-     - The VC branch must keep its pmos in saturation with at least 50 mV of
-       VDS beyond VDSsat at 1.08 V, including ss at -40 C. The driver gets a
-       goal row on that margin, and the ripple bench runs at the slow, cold
-       crossing.
-     - Not built yet. Listed under ``driver:goals:*`` and
-       ``mbark:study:crossings``.
+     - Locked row vc_margin holds the pmos at least 50 mV beyond its VDSsat
+       at 1.08 V, -40 C and 85 C, every corner. VC comes from one diode
+       like a finger of M2, as a wide-swing bias.
+     - The supply bench prints vc_margin_v at both IREF ends, measured by
+       ``signoff run signoff/driver.toml``. Met on the schematic, 51.8 mV at
+       ss_hot, 85 C, IREF +10 %; the worst case is hot, not cold (bias study
+       in the sizing report, section 3). The ripple bench at the slow
+       corners is planned.
    * - 2.2
      - A cascoded pmos reference with fixed gate offsets from VDD runs at
        93 uA at ss, -40 C and 219 uA at ff, 85 C against 150 uA at tt, so
        every row would be judged at another IREF.
      - high
-     - The benches bias the reference's pmos gates from a diode-connected
-       replica that carries the specified IREF, keeping the output devices at
-       transistor level. The port table states IREF with its tolerance, both
-       ends are run, and every bench prints IREF.
-     - Study ``benches/studies/iref_offset.sh`` (section 3). The benches are
-       not built yet, listed under ``mbark:bench:supply``.
+     - The benches use ``benches/reference.spice``, a wide-swing cascoded
+       sg13_lv_pmos pair whose gates come from a replica carrying IREF from
+       an ideal sink. Both ends of the tolerance are run, and every bench
+       prints iref_ua.
+     - Study ``benches/studies/iref_offset.sh`` (section 4).
+       ``tests/test_reference.py`` holds the source within 1 % (worst
+       0.19 %) at tt, ss and ff, -40, 27 and 85 C, pins of 0.5 and 0.72 V
+       and 135, 150 and 165 uA, and shows the fixed-offset form of
+       ``tests/cases/reference/fixed_offset.spice`` failing the same test
+       (worst error 75 %). The sparam and supply benches print iref_ua.
+       Done.
    * - 2.3
      - The DC-coupled copy for the memoryless form drops 0.64 to 0.8 V across
        its 80 ohm load at 8 to 10 mA, leaving M2 near triode, so a10 and a11
@@ -170,10 +178,95 @@ The cases of the second review are listed in the following table.
      - LS is derived from the number of SRC pads, the wire length and the
        board path, and rows s21, s11 and stability are held at the largest
        and the smallest LS.
-     - Not built yet, listed under ``mbark:bench:sparam`` and
-       ``mbark:volterra:sizing``.
+     - ``mbark/driver/package.py`` writes the bond wires from sizes.toml,
+       with the coupling rule applied to pad positions; its tests hold the
+       coupled-wire result against hand values (``tests/test_package.py``).
+       The sparam bench prints each figure at both ends of LS. Four SRC
+       bonds of 0.6 mm give LS of 0.198 to 0.299 nH. Done; S11 is missed on
+       the schematic (third review, 3.6).
 
-3 Reference source study
+3 Third review
+==============
+
+A third review read the changed plan and ran its cases as short studies of
+the start sizes on the schematic. Its findings are listed in the following
+table, with the bench, test or study that now covers each and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - 3.1
+     - With an inductance from tile VSS to board ground, mu_min at ff_cold
+       fell to 0.82 at 0.2 nH. Gate resistors, a resistor across the choke,
+       feedback and a separate bias ground did not cure it.
+     - high
+     - LG is part of the package model, and a stability study chooses the
+       ground arrangement and the damping before any other size.
+     - The sparam bench prints mu_min at both ends of LG. The stability
+       study (sizing report, section 2) records 21 arrangements: six groups
+       of two VSS bonds (LG 0.058 to 0.084 nH) with a drain snubber of
+       300 ohm and 10 um by 10 um meet row stability at every corner. Met on
+       the schematic; S21 at ss_hot keeps 0.06 dB.
+   * - 3.2
+     - M3 at its VGS and M1 at the middle node spread the current by
+       1.445:1, so no current met both idd at ff and s21 at ss_hot.
+     - high
+     - M3 sits under a copy of M2 with its gate at VC.
+     - Block XM3 of the schematic. The supply bench gives a spread of
+       1.263:1 over corner, temperature, supply and IREF (sizing report,
+       3.3). Rows idd (11.52 mA) and s21 (10.06 dB) are met on the
+       schematic.
+   * - 3.3
+     - The sizing judged tt and ss_hot, but IDD, S11 and vc_margin are
+       worst elsewhere, and lowering VC left M1 8 mV beyond VDSsat at ss,
+       -40 C.
+     - medium
+     - Each row sized at its own worst point; locked row m1_margin.
+     - The supply bench prints m1_margin_v and vc_margin_v, measured by
+       ``signoff run``. The bias study found the worst points at ss, 85 C,
+       IREF +10 % (vc_margin) and tt, -40 C, IREF -10 % (m1_margin), both
+       met by about 2 mV. The table of worst points for the model sizing is
+       planned.
+   * - 3.4
+     - VC carried 0.29 V/V of the supply ripple at 1 MHz, because CC against
+       the diode put the pole near 12 MHz, and the 10 MHz short form read
+       4.4 dB optimistic.
+     - medium
+     - A 50 kohm rppd between the diode and CC, a pmos mirror in place of a
+       resistor, and a cascoded copy of M3 for the branch current.
+     - Blocks XRVC, XVCP and XVCN of the schematic. The model's VC transfer
+       against an AC run and the ripple bench with VC ideal and as built are
+       planned.
+   * - 3.5
+     - With both replica devices diode-connected, the reference's output
+       device sat 37 to 122 mV from VDD against a VDSsat of 255 to 392 mV,
+       and row iref_headroom still passed.
+     - medium
+     - Wide-swing reference with its cascode gate biased on its own, and
+       locked row reference_margin.
+     - ``benches/reference.spice``; the supply bench prints
+       reference_margin_v. Met on the schematic, 53.3 mV at ff_cold, 85 C.
+       The PSP VDSsat of a pmos does not fall below about 4 kT/q, so two
+       devices with 50 mV each need about 0.36 V, and the output devices are
+       6400 um wide to reach it. Their capacitance at the pin is a bench
+       part that the ripple bench must weigh.
+   * - 3.6
+     - S11 at ff_cold was -9.4 to -9.8 dB with the real bias and package, and
+       raising RT made it worse, because the gate and pads load RFIN.
+     - medium
+     - The sizing searches the input network with S11 judged at ff_cold and
+       LS_min, keeping the 0.3 pF allowance.
+     - The sparam bench prints s11_db at every condition. Missed on the
+       schematic, -7.97 dB at ff_cold, and listed in ``signoff/pending``
+       until the sizing from the model.
+
+4 Reference source study
 ========================
 
 The reference of case 2.2 was simulated as a cascoded sg13_lv_pmos (two

@@ -1,0 +1,153 @@
+# ---------------------------------------------------------------------------
+# netlist.py  driver tile schematic from sizes.toml
+# ---------------------------------------------------------------------------
+
+import argparse
+import pathlib
+import sys
+import tomllib
+from dataclasses import dataclass
+
+from mbark.primitives import cascode, cmim_array, mirror, mos, rppd
+
+SIZES = pathlib.Path(__file__).with_name("sizes.toml")
+PORTS = ("RFIN", "RFOUT", "RFLOAD", "SRC", "VDD", "VSS", "IREF")
+NAME = "driver"
+
+
+@dataclass
+class Block:
+    instance: str         # instance name in the tile
+    cell: str             # subcircuit, drawn by its own generator
+    table: str            # sizes.toml table
+    nodes: str            # tile nets in the subcircuit's port order
+    role: str             # short description for the sizing report
+
+
+# ---------------------------------------------------------------------------
+# Blocks of the tile
+# ---------------------------------------------------------------------------
+
+# Nets: G1 gate of M1, VCG gate of M2 (filtered VC), VC the diode, VCN the
+# pmos mirror reference, SN the snubber midpoint. VB is the IREF pin itself.
+BLOCKS = [
+    Block("XRT",   "driver_rt",        "rt",        "RFIN VSS VSS",            "input termination"),
+    Block("XCIN",  "driver_cin",       "cin",       "G1 RFIN VSS",             "input coupling"),
+    Block("XRB",   "driver_rb",        "rb",        "IREF G1 VSS",             "bias resistor"),
+    Block("XM12",  "driver_stack",     "stack",     "RFOUT G1 VCG SRC VSS",    "M1 under M2"),
+    Block("XCOUT", "driver_cout",      "cout",      "RFLOAD RFOUT VSS",        "series output cap"),
+    Block("XRSN",  "driver_snubber_r", "snubber_r", "RFOUT SN VSS",            "drain damping"),
+    Block("XCSN",  "driver_snubber_c", "snubber_c", "SN VSS VSS",              "drain damping"),
+    Block("XM3",   "driver_mirror",    "mirror",    "IREF IREF VCG VSS VSS",   "M3 under a copy of M2"),
+    Block("XCB",   "driver_cb",        "cb",        "IREF VSS VSS",            "VB bypass"),
+    Block("XVCN",  "driver_vc_copy",   "vc_copy",   "VCN IREF VCG VSS VSS",    "VC branch current"),
+    Block("XVCP",  "driver_vc_pmos",   "vc_pmos",   "VCN VC VDD VDD",          "VC branch mirror"),
+    Block("XVCD",  "driver_vc_diode",  "vc_diode",  "VC VC VSS VSS",           "VC diode"),
+    Block("XRVC",  "driver_vc_filter", "vc_filter", "VC VCG VSS",              "VC filter"),
+    Block("XCC",   "driver_cc",        "cc",        "VCG VSS VSS",             "VC bypass"),
+    Block("XSU",   "driver_startup",   "startup",   "VDD IREF VCG VSS",        "start-up"),
+]
+
+BYPASS = ("cb", "cc")
+
+
+# ---------------------------------------------------------------------------
+# Sizes
+# ---------------------------------------------------------------------------
+
+def load(path=SIZES):
+    with open(path, "rb") as handle:
+        sizes = tomllib.load(handle)
+    missing = [block.table for block in BLOCKS if block.table not in sizes]
+    if missing:
+        raise ValueError(f"{path}: no table for {', '.join(missing)}")
+    return sizes
+
+
+def _table(sizes, name, keys, optional=()):
+    table = sizes[name]
+    unknown = set(table) - set(keys)
+    if unknown:
+        raise ValueError(f"[{name}]: unknown keys {sorted(unknown)}")
+    missing = [key for key in keys if key not in table and key not in optional]
+    if missing:
+        raise ValueError(f"[{name}]: missing {', '.join(missing)}")
+    return table
+
+
+RPPD_KEYS = ("width", "resistance", "segments", "current_ma")
+CMIM_KEYS = ("width", "length", "rows", "columns")
+MOS_KEYS = ("width", "length", "fingers", "current_ma")
+
+
+def generate(block, sizes):
+    """Cell and subcircuit text of one block at its sizes."""
+    stack = _table(sizes, "stack", ("width", "length", "fingers", "current_ma", "middle"),
+                   ("middle",))
+    name = block.table
+    if name == "stack":
+        return cascode.generate(block.cell, **stack)
+    if name in ("mirror", "vc_copy"):
+        table = _table(sizes, name, ("fingers", "current_ma"), ("current_ma",))
+        return cascode.generate(block.cell, stack["width"], stack["length"],
+                                table["fingers"], table.get("current_ma", 0.0),
+                                stack.get("middle"))
+    if name == "vc_pmos":
+        table = _table(sizes, name, ("width", "length", "unit_fingers", "reference_units",
+                                     "output_units", "current_ma"))
+        return mirror.generate(block.cell, "pmos", table["width"], table["length"],
+                               table["unit_fingers"], table["reference_units"],
+                               [table["output_units"]], table["current_ma"])
+    if name in ("vc_diode", "startup"):
+        table = _table(sizes, name, MOS_KEYS)
+        return mos.generate(block.cell, "nmos", **table)
+    if name in ("rt", "rb", "vc_filter", "snubber_r"):
+        return rppd.generate(block.cell,
+                             **_table(sizes, name, RPPD_KEYS, ("segments", "current_ma")))
+    return cmim_array.generate(block.cell, **_table(sizes, name, CMIM_KEYS))
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+def netlist(sizes, source="mbark/driver/sizes.toml"):
+    """Text of the tile's subcircuit with every block's own subcircuit."""
+    parts = [f"* {NAME}: written by mbark.driver.netlist from {source}\n"]
+    for block in BLOCKS:
+        _, text = generate(block, sizes)
+        parts.append(text)
+    lines = [f".subckt {NAME} {' '.join(PORTS)}"]
+    for block in BLOCKS:
+        lines.append(f"{block.instance} {block.nodes} {block.cell}")
+    lines.append(f".ends {NAME}")
+    parts.append("\n".join(lines) + "\n")
+    return "\n".join(parts)
+
+
+def _source_name(path):
+    root = pathlib.Path(__file__).resolve().parents[2]
+    try:
+        return path.resolve().relative_to(root).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the driver schematic")
+    parser.add_argument("--sizes", default=SIZES, type=pathlib.Path)
+    parser.add_argument("--out", default="build", type=pathlib.Path)
+    options = parser.parse_args(argv)
+    try:
+        sizes = load(options.sizes)
+        text = netlist(sizes, _source_name(options.sizes))
+    except (OSError, ValueError, TypeError, tomllib.TOMLDecodeError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    (options.out / "spice").mkdir(parents=True, exist_ok=True)
+    (options.out / "spice" / f"{NAME}.spice").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# test_supply.py  figures of the supply bench's control section
+# ---------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import pytest
+
+from mbark import ngspice
+from mbark.driver import netlist, package
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "supply.sp"
+sys.path.insert(0, str(ROOT / "benches" / "studies"))
+
+import bias  # noqa: E402
+
+
+def bench_line(name):
+    lines = [line.strip() for line in BENCH.read_text().splitlines()
+             if line.strip().startswith(f"let {name} =")]
+    assert len(lines) == 1, f"supply.sp holds {len(lines)} lines for {name}"
+    return lines[0]
+
+
+def evaluate(name, values):
+    deck = "\n".join(["* supply bench line", "V1 a 0 1", "R1 a 0 1", ".control", "op",
+                      *[f"let {key} = {value!r}" for key, value in values.items()],
+                      bench_line(name), f"print {name}", ".endc", ".end", ""])
+    figures, _ = ngspice.run(deck, [name])
+    return figures[name]
+
+
+# ---------------------------------------------------------------------------
+# Least margin of the reference's two output devices
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("top, out", [(0.061, 0.053), (0.053, 0.061),
+                                      (-0.02, 0.07), (0.07, -0.02)])
+def test_reference_margin_is_the_lesser_in_both_orders(top, out):
+    assert evaluate("reference_margin_v", {"ref_top": top, "ref_out": out}) == \
+        pytest.approx(min(top, out), abs=1e-9)
+
+
+def test_reference_margin_of_equal_devices():
+    assert evaluate("reference_margin_v", {"ref_top": 0.05, "ref_out": 0.05}) == \
+        pytest.approx(0.05, abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# IDD sums every current the tile draws, not the reference's replica
+# ---------------------------------------------------------------------------
+
+def test_idd_against_the_rail_current(tmp_path):
+    # the rail also feeds the reference's replica (iref) and its cascode
+    # gate bias (iref / 2 + 75 uA), which idd_ma must leave out
+    driver = tmp_path / "driver.spice"
+    bench_package = tmp_path / "package.spice"
+    sizes = netlist.load()
+    driver.write_text(netlist.netlist(sizes))
+    bench_package.write_text(package.include(package.check(sizes)))
+    deck = bias.deck("tt", 1.2, 27, driver, bench_package).replace(
+        "print idd_ma", "print idd_ma\nlet rail_ma = -i(vdd) * 1e3\nprint rail_ma")
+    figures, _ = ngspice.run(deck, ["idd_ma", "rail_ma"])
+    replica_ma = (165e-6 + 165e-6 / 2 + 75e-6) * 1e3
+    assert 8 < figures["idd_ma"] < 12
+    assert figures["idd_ma"] == pytest.approx(figures["rail_ma"] - replica_ma, abs=1e-4)

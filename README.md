@@ -17,8 +17,11 @@ The library is proved on a 2.4 GHz cascode driver tile for a transmitter that
 shares its rail with a switching regulator. The tile must meet its gain,
 match, compression and current rows over corners and mismatch, and keep the
 50 mV supply ripple sideband at least 34 dBc below the carrier. A multiport
-Volterra model of supply rejection sizes the driver. The design documents are
-in `doc/`, and the open items are listed in `signoff/pending`.
+Volterra model of supply rejection sizes the driver. The driver's schematic,
+its bias branches, the package model and the testbench reference are built,
+and the sparam and supply benches measure it at every corner through
+`signoff run`. The design documents are in `doc/`, and the open items are
+listed in `signoff/pending`.
 
 ## 1 Set-up
 
@@ -64,6 +67,7 @@ run. The configurations are given in the following table.
 | Configuration              | Contents                                   |
 |----------------------------|--------------------------------------------|
 | `signoff/primitives.toml`  | primitive cells, the kit PCell comparison, the ring and array checks |
+| `signoff/driver.toml`      | the driver tile (schematic until its layout exists), sparam and supply benches, every locked row |
 
 The limits and corners are copies of the locked files, made with
 `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares
@@ -107,6 +111,8 @@ following make targets.
 | `make mirror-mismatch` | 40 mismatch samples of mirror_n4 at tt, against Pelgrom   |
 | `make cascode-tran`    | 100 ns carrier transient of the extracted cascode_nf240   |
 | `make volterra-reference` | model against transient on the single-device reference stage |
+| `make stability-study` | sparam bench on every ground and damping trial of the sizing report |
+| `make bias-study`      | supply bench on every VC branch trial of the sizing report |
 
 ## 6 Repository
 
@@ -119,9 +125,11 @@ The repository is laid out as follows.
 | `mbark/primitives/`  | one generator a file, and the library of sizes     |
 | `mbark/checks/`      | the project's own checks, such as the PCell comparison |
 | `mbark/volterra/`    | extraction, operators and checks of the supply-ripple model |
+| `mbark/driver/`      | sizes, schematic writer, package model and reference check of the driver |
+| `mbark/rf.py`        | S-parameters and mu from two AC sweeps               |
 | `mbark/build.py`     | writes every GDS and subcircuit into `build/`      |
 | `scripts/`           | KLayout scripts                                    |
-| `benches/`           | ngspice decks and studies                          |
+| `benches/`           | ngspice decks, their post scripts, the testbench reference and the studies |
 | `signoff/`           | configurations, locked limits, pending list        |
 | `tests/`             | pytest, with its written inputs in `cases/`         |
 | `doc/`               | datasheets and the design review                   |
