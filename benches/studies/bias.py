@@ -15,22 +15,17 @@ sys.path.insert(0, str(ROOT / "benches" / "studies"))
 
 from mbark import ngspice                           # noqa: E402
 from mbark.driver import netlist, package          # noqa: E402
-from stability import KIT, REFERENCE, trial         # noqa: E402
+from mbark.driver.corners import PROCESS            # noqa: E402
+from stability import bench_deck, trial              # noqa: E402
 
 BENCH = ROOT / "benches" / "supply.sp"
-PROCESS = {"tt": ("typ", "typ"), "ss": ("wcs", "wcs"), "ff": ("bcs", "bcs")}
 FIGURES = ("iref_headroom_v", "vc_margin_v", "m1_margin_v", "reference_margin_v")
 
 
 def deck(process, vdd, temperature, driver, bench_package):
-    resistor, capacitor = PROCESS[process]
-    head = [f"* bias study at {process}, {vdd} V, {temperature} C",
-            f".lib {KIT}/cornerMOSlv.lib mos_{process}",
-            f".lib {KIT}/cornerRES.lib res_{resistor}",
-            f".lib {KIT}/cornerCAP.lib cap_{capacitor}",
-            f".temp {temperature}", f".param vdd={vdd}",
-            f".include {bench_package}", f".include {REFERENCE}", f".include {driver}"]
-    return "\n".join(head + BENCH.read_text().splitlines()[1:]) + "\n"
+    corner = PROCESS[process].at(vdd, temperature)
+    return bench_deck(BENCH, f"bias study at {process}, {vdd} V, {temperature} C",
+                      corner, driver, bench_package)
 
 
 def run(condition, driver, bench_package, folder):

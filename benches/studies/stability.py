@@ -6,7 +6,6 @@
 import argparse
 import concurrent.futures
 import copy
-import os
 import pathlib
 import sys
 import tomllib
@@ -16,17 +15,10 @@ sys.path.insert(0, str(ROOT))
 
 from mbark import ngspice, rf                      # noqa: E402
 from mbark.driver import netlist, package          # noqa: E402
+from mbark.driver.corners import CORNERS            # noqa: E402
 
 BENCH = ROOT / "benches" / "sparam.sp"
 REFERENCE = ROOT / "benches" / "reference.spice"
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-
-# corners of the locked limits file
-CORNERS = {
-    "tt":      ("tt", 1.2,  27,  "typ", "typ"),
-    "ss_hot":  ("ss", 1.08, 85,  "wcs", "wcs"),
-    "ff_cold": ("ff", 1.32, -40, "bcs", "bcs"),
-}
 RF_BAND = 1e9               # Hz, mu is also shown above it
 NAMES = {"ls0": "LS_min", "ls1": "LS_max", "lg0": "LG_min", "lg1": "LG_max",
          "i135u": "IREF -10 %", "i165u": "IREF +10 %"}
@@ -66,16 +58,16 @@ def trial(path):
 # Runs
 # ---------------------------------------------------------------------------
 
-def deck(corner, driver, bench_package):
-    process, vdd, temperature, resistor, capacitor = CORNERS[corner]
-    head = [f"* stability study at {corner}",
-            f".lib {KIT}/cornerMOSlv.lib mos_{process}",
-            f".lib {KIT}/cornerRES.lib res_{resistor}",
-            f".lib {KIT}/cornerCAP.lib cap_{capacitor}",
-            f".temp {temperature}", f".param vdd={vdd}",
+def bench_deck(bench, title, corner, driver, bench_package):
+    """bench with its title replaced and the kit, corner and tile set up."""
+    head = [f"* {title}", *corner.header(),
             f".include {bench_package}", f".include {REFERENCE}", f".include {driver}"]
-    body = BENCH.read_text().splitlines()[1:]
-    return "\n".join(head + body) + "\n"
+    return "\n".join(head + bench.read_text().splitlines()[1:]) + "\n"
+
+
+def deck(corner, driver, bench_package):
+    return bench_deck(BENCH, f"stability study at {corner}", CORNERS[corner],
+                      driver, bench_package)
 
 
 def run_corner(corner, folder, driver, bench_package):

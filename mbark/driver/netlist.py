@@ -8,6 +8,7 @@ import sys
 import tomllib
 from dataclasses import dataclass
 
+from mbark.driver import source_name
 from mbark.primitives import cascode, cmim_array, mirror, mos, rppd
 
 SIZES = pathlib.Path(__file__).with_name("sizes.toml")
@@ -125,14 +126,6 @@ def netlist(sizes, source="mbark/driver/sizes.toml"):
     return "\n".join(parts)
 
 
-def _source_name(path):
-    root = pathlib.Path(__file__).resolve().parents[2]
-    try:
-        return path.resolve().relative_to(root).as_posix()
-    except ValueError:
-        return path.as_posix()
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the driver schematic")
     parser.add_argument("--sizes", default=SIZES, type=pathlib.Path)
@@ -140,7 +133,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         sizes = load(options.sizes)
-        text = netlist(sizes, _source_name(options.sizes))
+        text = netlist(sizes, source_name(options.sizes))
     except (OSError, ValueError, TypeError, tomllib.TOMLDecodeError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+from mbark.driver import source_name
+
 SIZES = pathlib.Path(__file__).parent / "sizes.toml"
 
 PACKAGE_KEYS = ("henry_per_mm", "ohm_per_mm", "coupling", "coupled_pitch",
@@ -364,14 +365,6 @@ def _columns(rows):
             for row in rows]
 
 
-def _source_name(path):
-    path = pathlib.Path(path)
-    try:
-        return path.resolve().relative_to(ROOT).as_posix()
-    except ValueError:
-        return path.as_posix()
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the driver package include")
     parser.add_argument("--sizes", default=SIZES, type=pathlib.Path)
@@ -379,7 +372,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     package = load(options.sizes)
     options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(include(package, _source_name(options.sizes)))
+    options.out.write_text(include(package, source_name(options.sizes)))
     for name, value in ends(package).items():
         print(f"{name} = {value:.5g}")
     return 0

@@ -78,15 +78,29 @@ them with the lock.
 CI runs `.ci/run` on a clean clone with an empty HOME. The measured step
 times are given in the following table.
 
-| Step     | 8 cores | 2 cores | Run                                          |
-|----------|---------|---------|----------------------------------------------|
-| install  | 41 s    | 36 s    | `.ci/run` on a clean clone of 25e0d3c        |
-| test     | 17 s    | 16 s    | same runs                                    |
-| build    | 6 s     | 6 s     | same runs                                    |
-| signoff  | 19 s    | 31 s    | same runs                                    |
-| total    | 83 s    | 89 s    | same runs                                    |
+| Step     | 8 cores | 2 cores | Run                                      |
+|----------|---------|---------|------------------------------------------|
+| install  | 26 s    | 25 s    | `.ci/run` on a clean clone of 27b0542    |
+| test     | 32 s    | 34 s    | same runs                                |
+| build    | 5 s     | 5 s     | same runs                                |
+| signoff  | 308 s   | 1163 s  | same runs, both configurations           |
+| total    | 371 s   | 1227 s  | same runs                                |
 
 The 2-core run was limited with `taskset -c 0,1`.
+
+Almost all of the sign-off time is the driver's spec check, run on the
+schematic. Its runs are given in the following table, each timed alone on
+one core at tt.
+
+| Bench  | Runs in CI                                   | One run | Run time on one core |
+|--------|----------------------------------------------|---------|----------------------|
+| sparam | 3 corners, and 40 mismatch samples at 1.08 V at each corner (row s21_yield) | op and two AC sweeps of 191 points at each of 8 conditions | 17.0 s |
+| supply | 3 corners at -40 C and 85 C, at their own supply and at 1.08 V | op at 2 IREF ends | 4.0 s |
+
+The 123 sparam runs come to about 35 core-minutes and the 12 supply runs to
+under a core-minute. The one-core times are from the run decks that
+`signoff run signoff/driver.toml` left in `build/signoff/driver/spec/`, rerun
+with `ngspice -b` under `taskset -c 3`.
 
 The driver's benches will run on extracted netlists, where Magic gives every
 finger of the cascode stack its own device. The measured cost of that is
