@@ -1,0 +1,193 @@
+# ---------------------------------------------------------------------------
+# test_driver_model.py  Volterra model of the driver tile
+# ---------------------------------------------------------------------------
+
+import copy
+import math
+
+import pytest
+
+from mbark.driver import netlist
+from mbark.primitives import cascode
+from mbark.volterra import driver, extract
+
+OMEGA = 2 * math.pi * driver.CARRIER
+
+
+@pytest.fixture(scope="module")
+def tile(tmp_path_factory):
+    return driver.Tile(netlist.load(), "tt", folder=tmp_path_factory.mktemp("tile"))
+
+
+@pytest.fixture(scope="module")
+def network(tile):
+    return driver.passive_network(tile, [driver.CARRIER])
+
+
+@pytest.fixture(scope="module")
+def found(tile):
+    return driver.model(tile)
+
+
+# ---------------------------------------------------------------------------
+# Frequency tables
+# ---------------------------------------------------------------------------
+
+def test_table_gives_the_conjugate_at_negative_frequency():
+    table = driver.Table({1e6: 1 + 2j})
+    assert table(2 * math.pi * 1e6) == 1 + 2j
+    assert table(-2 * math.pi * 1e6) == 1 - 2j
+
+
+def test_table_refuses_an_unlisted_frequency():
+    table = driver.Table({1e6: 1.0, 2e6: 2.0})
+    with pytest.raises(driver.ModelError, match="no entry"):
+        table.at(1.5e6)
+    with pytest.raises(driver.ModelError, match="no entry"):
+        table.at(1e6 * (1 + 1e-6))
+
+
+@pytest.mark.parametrize("values", [{}, {1e6: float("nan")}, {0.0: 1.0}, {-1e6: 1.0},
+                                    {1e6: complex(1, float("inf"))}])
+def test_table_refuses_garbled_entries(values):
+    with pytest.raises(driver.ModelError):
+        driver.Table(values)
+
+
+def test_frequencies_of_one_ripple():
+    assert driver.frequencies(1e6) == [1e6, 2.399e9, 2.4e9, 2.401e9]
+
+
+# ---------------------------------------------------------------------------
+# Compound device
+# ---------------------------------------------------------------------------
+
+def test_stack_device_is_one_pair_times_the_fingers(tile):
+    device, count = driver.stack_device(tile)
+    assert count == tile.sizes["stack"]["fingers"]
+    assert device.ports == ("d", "g", "c", "s", "b")
+    assert device.netlist.count("sg13_lv_nmos") == 2
+
+
+def test_stack_device_refuses_unequal_pairs(tmp_path):
+    sizes = copy.deepcopy(netlist.load())
+    sizes["stack"]["fingers"] = 4
+    sizes["stack"]["current_ma"] = 0.15
+    odd = driver.Tile(sizes, "tt", folder=tmp_path)
+    text = odd.driver.read_text().replace("XU3 D G2 M3 B sg13_lv_nmos w=2u",
+                                          "XU3 D G2 M3 B sg13_lv_nmos w=3u", 1)
+    assert "w=3u" in text
+    odd.driver.write_text(text)
+    with pytest.raises(driver.ModelError, match="differ"):
+        driver.stack_device(odd)
+
+
+def test_stack_device_refuses_a_netlist_without_the_stack(tmp_path, tile):
+    bare = copy.copy(tile)
+    bare.driver = tmp_path / "driver.spice"
+    bare.driver.write_text(tile.driver.read_text().replace("driver_stack", "other_stack"))
+    with pytest.raises(driver.ModelError, match="driver_stack"):
+        driver.stack_device(bare)
+
+
+def test_scaled_pair_against_a_whole_stack(tile):
+    # second simulation: four pairs extracted at once against one pair times four
+    bias = {"vgs": 0.6, "vds": 1.19, "vsb": 0.0, "vcs": 0.83}
+    pair, _ = driver.stack_device(tile)
+    _, text = cascode.generate("four_pairs", 2.0, 0.13, 4, 0.15)
+    whole = extract.Device("four_pairs", text, ("d", "g", "c", "s", "b"), pair.header)
+    single = driver.scaled(extract.extract(pair, bias), 4).named()
+    stack = extract.extract(whole, bias).named()
+    for name in ("gm1", "go1", "gmo11", "go2", "gm2", "gc1", "gmc11", "C1"):
+        assert single[name] == pytest.approx(stack[name], rel=0.02), name
+
+
+# ---------------------------------------------------------------------------
+# Network against hand values at 2.4 GHz
+# ---------------------------------------------------------------------------
+
+def test_choke_admittance(tile, network):
+    # RFOUT bond 0.6 nH and 0.12 ohm, board choke 2.5 nH of Q 40
+    henry = 0.6e-9 + tile.sizes["package"]["choke_henry"]
+    ohm = 0.12 + OMEGA * tile.sizes["package"]["choke_henry"] / 40
+    assert network.choke(OMEGA) == pytest.approx(1 / (ohm + 1j * OMEGA * henry), rel=0.01)
+
+
+def test_source_admittance(tile, network):
+    # four SRC wires of 0.5 mm in a row (0.3559 x 0.5 nH), paddle 0.02 nH,
+    # 0.1 ohm each in parallel, and four pads of 31 fF
+    henry = 1.21 / 3.4 * 0.5e-9 + 0.02e-9
+    expected = 1 / (0.025 + 1j * OMEGA * henry) + 1j * OMEGA * 4 * 31e-15
+    assert network.source(OMEGA) == pytest.approx(expected, rel=0.01)
+
+
+def test_load_admittance_and_output(tile, network):
+    # COUT of 32 um by 32 um (1.5 fF/um^2 and 40 aF/um of edge, 55 mohm) into
+    # 50 ohm beside the RFLOAD pad; snubber of 300 ohm and 10 um by 10 um;
+    # RFOUT pad of 31 fF
+    def cmim(side):
+        return 1.5e-15 * side ** 2 + 40e-18 * 4 * side
+
+    pad = 1j * OMEGA * 31e-15
+    load = 1 / (1 / 50 + pad)
+    cout = 0.055 + 1 / (1j * OMEGA * cmim(32))
+    snubber = 300 + 0.055 + 1 / (1j * OMEGA * cmim(10))
+    expected = 1 / (cout + load) + 1 / snubber + pad
+    assert network.load(OMEGA) == pytest.approx(expected, rel=0.01)
+    assert network.output(OMEGA) == pytest.approx(load / (cout + load), rel=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Ripple transfers against a transient
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency", [1e6, 10e6])
+def test_ripple_transfers_against_a_transient(tile, frequency):
+    gate, cascode_gate = driver.ripple_transfers(tile, [frequency])
+    found = driver.transient_transfers(tile, frequency, points=50)
+    assert 20 * math.log10(abs(gate.at(frequency)) / found["gate"]) == \
+        pytest.approx(0, abs=0.5)
+    assert 20 * math.log10(abs(cascode_gate.at(frequency)) / found["cascode"]) == \
+        pytest.approx(0, abs=0.5)
+
+
+def test_ripple_reaches_both_gates(tile):
+    gate, cascode_gate = driver.ripple_transfers(tile, [1e6])
+    assert 1e-3 < abs(gate.at(1e6)) < 0.5
+    assert 1e-3 < abs(cascode_gate.at(1e6)) < 0.5
+
+
+# ---------------------------------------------------------------------------
+# Model and memoryless copy
+# ---------------------------------------------------------------------------
+
+def test_model_sideband_is_finite_and_shares_are_listed(found):
+    assert 20 < found.sideband_dbc() < 80
+    shares = found.shares()
+    assert {"gmo11", "go2", "C2", "gmc11"} <= set(shares)
+    assert all(value >= 0 for value in shares.values())
+
+
+def test_dropping_a_term_moves_the_model(tile, found):
+    dropped = driver.operators.Stage(found.coefficients, found.stage.network, ("C2",))
+    w0, ws = OMEGA, 2 * math.pi * found.ripple
+    assert abs(dropped.psrr_db(w0, ws) - found.stage.psrr_db(w0, ws)) > 0.5
+
+
+def test_memoryless_copy_rests_at_the_tile_bias(found):
+    copy_figures = driver.memoryless_dbc(found)
+    assert abs(copy_figures["copy_drain"] - copy_figures["tile_drain"]) <= driver.AGREE_V
+    assert copy_figures["a10"] < 0
+    assert math.isfinite(copy_figures["sideband_dbc"])
+
+
+def test_memoryless_copy_without_lift_is_refused(found):
+    with pytest.raises(driver.ModelError, match="DC copy"):
+        driver.memoryless_dbc(found, compensate=False)
+
+
+def test_unknown_corner_and_end_are_refused(tmp_path):
+    with pytest.raises(driver.ModelError):
+        driver.Tile(netlist.load(), "nokit_corner", folder=tmp_path)
+    with pytest.raises(driver.ModelError):
+        driver.Tile(netlist.load(), "tt", ls_end=2, folder=tmp_path)
