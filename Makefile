@@ -14,7 +14,8 @@ export PATH       := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := signoff/primitives.toml signoff/driver.toml
 
 .PHONY: all install build test signoff pending mirror-mismatch cascode-tran \
-        volterra-reference stability-study bias-study clean
+        volterra-reference stability-study bias-study sizing driver-model \
+        input-study clean
 
 all: build
 
@@ -87,6 +88,18 @@ bias-study: install
 	    $(PY) benches/studies/bias.py $$trial || exit 1; \
 	done
 	$(PY) benches/studies/bias.py
+
+input-study: install
+	for trial in benches/studies/input/*.toml; do \
+	    $(PY) benches/studies/stability.py $$trial || exit 1; \
+	done
+
+sizing: install
+	$(PY) -m mbark.volterra.sizing
+
+driver-model: install
+	$(PY) -m mbark.volterra.driver --corner tt --transient --memoryless
+	$(PY) -m mbark.volterra.driver --corner ss_hot --memoryless
 
 clean:
 	rm -rf build spec

@@ -91,7 +91,10 @@ The findings of the first review are listed in the following table.
      - medium
      - S21 follows its own trade-offs, and a fault that escapes stays a
        listed miss.
-     - Fault patch with the sparam bench at three corners; planned.
+     - The sizing report, section 5.5: halving the stack (and with it the
+       mirror ratio) loses 4.46 to 4.53 dB at the three corners, and the
+       greatest S21 left is 7.50 dB, so the fault will be caught on the
+       schematic. The fault entry comes with the layout.
    * - 1.9
      - 0.3 pF of extracted capacitance on the gate and RFIN takes S11 at
        ff_cold from -12.1 dB to -9.96 dB.
@@ -168,8 +171,10 @@ The cases of the second review are listed in the following table.
      - ``check.dc_copy`` puts the DC source in series and refuses a copy
        whose drain lies more than 5 mV from the stage's
        (``test_dc_copy_rests_at_the_stage_bias``,
-       ``test_dc_copy_without_lift_falls_by_i_r``). The driver's copy is not
-       built yet.
+       ``test_dc_copy_without_lift_falls_by_i_r``). The driver's copy
+       (``mbark/volterra/driver.py``) rests within 0.1 mV of the tile and
+       is refused without its lift
+       (``test_memoryless_copy_without_lift_is_refused``).
    * - 2.4
      - A 0.3 nH source inductance is less than one bond wire. At 1 nH the
        degeneration adds about 125 ohm in series with the gate and S21 falls
@@ -231,8 +236,9 @@ table, with the bench, test or study that now covers each and its state.
      - The supply bench prints m1_margin_v and vc_margin_v, measured by
        ``signoff run``. The bias study found the worst points at ss, 85 C,
        IREF +10 % (vc_margin) and tt, -40 C, IREF -10 % (m1_margin), both
-       met by about 2 mV. The table of worst points for the model sizing is
-       planned.
+       met by about 2 mV. The sizing sweep judges each row at its own worst
+       point (sizing report, section 5.1). At the chosen sizes S11 is worst
+       at ss_hot, 0.07 dB beyond ff_cold.
    * - 3.4
      - VC carried 0.29 V/V of the supply ripple at 1 MHz, because CC against
        the diode put the pole near 12 MHz, and the 10 MHz short form read
@@ -240,9 +246,11 @@ table, with the bench, test or study that now covers each and its state.
      - medium
      - A 50 kohm rppd between the diode and CC, a pmos mirror in place of a
        resistor, and a cascoded copy of M3 for the branch current.
-     - Blocks XRVC, XVCP and XVCN of the schematic. The model's VC transfer
-       against an AC run and the ripple bench with VC ideal and as built are
-       planned.
+     - Blocks XRVC, XVCP and XVCN of the schematic. The model's transfers to
+       both gates, from AC runs of the tile, agree with a transient within
+       0.5 dB at 1 and 10 MHz (``test_ripple_transfers_against_a_transient``);
+       at 1 MHz the gate of M2 carries about 0.05 V/V at tt and ss_hot. The
+       ripple bench with VC ideal and as built is planned.
    * - 3.5
      - With both replica devices diode-connected, the reference's output
        device sat 37 to 122 mV from VDD against a VDSsat of 255 to 392 mV,
@@ -262,9 +270,12 @@ table, with the bench, test or study that now covers each and its state.
      - medium
      - The sizing searches the input network with S11 judged at ff_cold and
        LS_min, keeping the 0.3 pF allowance.
-     - The sparam bench prints s11_db at every condition. Missed on the
-       schematic, -7.97 dB at ff_cold, and listed in ``signoff/pending``
-       until the sizing from the model.
+     - The sparam bench prints s11_db at every condition, and the sizing
+       sweep searched finger count, choke, COUT and the VC branch with input
+       network trials beside it (sizing report, section 5). S11 can be met
+       only with fewer fingers, which close the window of rows vc_margin and
+       m1_margin, so the row is out of reach in this topology and stays
+       listed with its best figure, -7.93 dB at ss_hot.
 
 4 Reference source study
 ========================

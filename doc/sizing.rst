@@ -11,10 +11,11 @@ The driver tile is sized on its schematic, ``build/spice/driver.spice``,
 written by ``mbark/driver/netlist.py`` from ``mbark/driver/sizes.toml``. The
 benches feed it through the package model of ``mbark/driver/package.py``, the
 bond pad capacitors of section 1 and the testbench reference
-``benches/reference.spice``. The sizes of this report are still the hand
-values of the plan's starting point, changed only where the studies below
-chose another ground arrangement, damping, choke or VC branch. The sizing
-from the Volterra model follows in a later revision.
+``benches/reference.spice``. The stability study of section 2 chose the
+ground arrangement and the damping, the bias study of section 3 the VC
+branch, and the sweep of section 5 the finger count, the choke, COUT and the
+VC branch current, which ``mbark/volterra/sizing.py`` writes into
+sizes.toml.
 
 Every figure below is from the schematic with the kit's models, without
 extraction or mismatch.
@@ -285,9 +286,11 @@ value of 3.9 nH (4.5 nH with the bond) lies well above the resonance of the
 drain node, and S21 rises by 0.8 dB at ss_hot down to 2.5 nH (3.1 nH with the
 bond), with mu unchanged.
 
-The chosen arrangement is that of trial 20, written into sizes.toml: six
-groups of two 0.6 mm VSS down-bonds, the snubber of 300 ohm and 10 um by
-10 um (about 0.15 pF), and a board choke of 2.5 nH. It meets row stability at
+The chosen arrangement is that of trial 20: six groups of two 0.6 mm VSS
+down-bonds, the snubber of 300 ohm and 10 um by 10 um (about 0.15 pF), and a
+board choke of 2.5 nH, which the sweep of section 5 later set to 2.2 nH with
+COUT of 31 um. Every trial file states COUT of 32 um, so that the table above
+is reproduced at the committed sizes. It meets row stability at
 ff_cold and LS_min over the whole LG range, and the least S21 at ss_hot,
 LS_max, IREF -10 % is 10.06 dB, 0.06 dB above the row. That margin is not
 enough to carry extraction or mismatch, and S11 is still about -8 dB at every
@@ -386,10 +389,10 @@ IREF, IDD moves by 4 % over corner, temperature and supply.
 4 Schematic figures
 ===================
 
-With the sizes of this revision, ``signoff run signoff/driver.toml`` measures
-the rows of the sparam and supply benches on the schematic at every corner.
-The least margin of each row and where it falls are given in the following
-table.
+With the sizes written by the sweep of section 5, ``signoff run
+signoff/driver.toml`` measures the rows of the sparam and supply benches on
+the schematic at every corner. The least margin of each row and where it
+falls are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -401,13 +404,13 @@ table.
      - State
    * - s21
      - at least 10 dB
-     - 10.06 dB
+     - 10.11 dB
      - ss_hot, LS_max, IREF -10 %
      - met
    * - s11
      - at most -10 dB
-     - -7.97 dB
-     - ff_cold, LS_min, LG_max, IREF +10 %
+     - -7.93 dB
+     - ss_hot (-8.00 dB at ff_cold)
      - missed
    * - stability
      - mu at least 1
@@ -431,7 +434,7 @@ table.
      - met
    * - m1_margin
      - at least 50 mV
-     - 51.8 mV
+     - 51.9 mV
      - tt at -40 C, 1.08 V, IREF -10 %
      - met
    * - reference_margin
@@ -441,12 +444,285 @@ table.
      - met
    * - s21_yield
      - at least 0.9
-     - 0.525
+     - 0.625
      - ss_hot, 1.08 V, 40 samples
      - missed
 
-Row s21 holds at every corner, but only by 0.06 dB at ss_hot, so about half
-of the mismatch samples at ss_hot and 1.08 V miss it, and the yield row fails
-there. S11 misses by about 2 dB at every corner, because the gate of 320
-fingers, CIN and the pad load RFIN with about 1 pF. Both wait for the sizing
-from the model.
+Row s21 holds at every corner, but only by 0.11 dB at ss_hot, so more than a
+third of the mismatch samples at ss_hot and 1.08 V miss it, and the yield row
+fails there. S11 misses by about 2 dB at every corner, and section 5 shows
+why the present topology cannot meet it together with the bias margins.
+
+5 Sizing sweep
+==============
+
+5.1 Method
+----------
+
+``mbark/volterra/sizing.py`` (``make sizing``) runs a fixed list of 144
+points: the stack at 192, 256 and 320 fingers with M3 at 3, 4 and 5 fingers
+(a mirror ratio of 64 in each case), a board choke of 2.2, 2.5, 2.8 and
+3.1 nH, a COUT unit of 30, 31, 32 and 33 um, and 72, 79 and 86 pmos output
+units into the VC diode. The other sizes are those of sections 2 and 3. Each
+row is judged at its own worst point, as given in the following table, and
+the figures of every point are written to ``doc/sizing_sweep.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst point of the sweep
+   * - s21
+     - least over ss_hot, LS_max, IREF -10 %, both ends of LG
+   * - s11, stability
+     - greatest S11 and least mu over ff_cold, LS_min, both ends of LG and IREF
+   * - idd
+     - ff, 1.32 V, 85 C, IREF +10 %
+   * - vc_margin, m1_margin, iref_headroom, reference_margin
+     - least over tt, ss and ff at 1.08 V, -40 C and 85 C, both ends of IREF
+   * - sideband
+     - least of the model at ss_hot and at ss, 1.08 V, -40 C, 1 MHz ripple, 50 mV
+
+The sideband of the sweep is the model's (``mbark/volterra/driver.py``,
+described in the model report, section 5). A point that meets every row is
+chosen by its least margin on S21 and S11. Where no point meets every row,
+the point that misses the fewest rows is chosen, and among those the one
+whose worst shortfall is least, counted in 1 dB for S21, S11 and the
+sideband, 0.01 for mu, 0.1 mA for IDD and 5 mV for each margin. One point
+takes about 78 s on one core, and the sweep took 27 minutes on 8 workers.
+
+The sweep does not vary CB, CC, RB, the VC filter resistor, the mirror ratio,
+the number of SRC bonds or the damping. The bypass arrays and resistors act
+on the sideband alone, which the model puts at 46.3 dBc or more at every
+point, 12 dB beyond its row. The ratio is held at 64 because IDD reaches
+11.63 mA at the upper end of IREF. The bonds and the damping were fixed by
+the stability study of section 2.
+
+5.2 Result
+----------
+
+No point of the sweep meets every row. Stability, IDD (11.63 mA at most),
+the sideband (46.3 dBc at least) and the reference rows hold at every point.
+S11 and the two bias margins conflict through the finger count, as the
+following table shows for COUT of 31 um and the choke of 2.2 nH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stack
+     - VC units
+     - S21 (dB)
+     - S11 (dB)
+     - vc_margin
+     - m1_margin
+     - Sideband
+   * - 192 fingers
+     - 79
+     - 9.54
+     - -11.26
+     - -53.2 mV
+     - 65.4 mV
+     - 51.0 dBc
+   * - 256 fingers
+     - 79
+     - 10.01
+     - -9.39
+     - 2.0 mV
+     - 57.6 mV
+     - 48.7 dBc
+   * - 320 fingers
+     - 79
+     - 10.11
+     - -8.00
+     - 51.8 mV
+     - 51.9 mV
+     - 47.2 dBc
+
+At the same current, fewer fingers lower the gate capacitance on RFIN, which
+S11 needs, but they raise the current density of M1 and M2, so the VGS of M2
+and the VDSsat of M1 rise. The sum of the two margins is then about 104 mV at
+320 fingers, 60 mV at 256 and 12 mV at 192, against the 100 mV the two rows
+need, and no VC branch current places VC inside a window that is narrower
+than that. S11 passes -10 dB only below about 235 fingers, and the margins
+hold only above about 315.
+
+The chosen point, written into sizes.toml, is 320 fingers with M3 at 5, a
+board choke of 2.2 nH, a COUT unit of 31 um (1.45 pF) and 79 VC units. It
+misses only S11. Its neighbours are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - S21 (dB)
+     - S11 (dB)
+     - IDD (mA)
+     - vc_margin
+     - m1_margin
+     - Sideband
+   * - chosen
+     - 10.11
+     - -8.00
+     - 11.52
+     - 51.8 mV
+     - 51.9 mV
+     - 47.24 dBc
+   * - COUT 30 um
+     - 10.25
+     - -7.95
+     - 11.52
+     - 51.8 mV
+     - 51.9 mV
+     - 47.09 dBc
+   * - COUT 32 um
+     - 9.97
+     - -8.05
+     - 11.52
+     - 51.8 mV
+     - 51.9 mV
+     - 47.38 dBc
+   * - choke 2.5 nH
+     - 10.19
+     - -7.91
+     - 11.52
+     - 51.8 mV
+     - 51.8 mV
+     - 46.92 dBc
+   * - 72 VC units
+     - 10.05
+     - -8.00
+     - 11.51
+     - 71.9 mV
+     - 38.4 mV
+     - 47.09 dBc
+   * - 86 VC units
+     - 10.15
+     - -8.00
+     - 11.54
+     - 33.3 mV
+     - 64.7 mV
+     - 47.32 dBc
+
+mu_min is 1.000001 at 9.55 MHz at every point. At the chosen sizes the sparam
+bench finds S11 worst at ss_hot (-7.93 dB), 0.07 dB beyond ff_cold, where the
+sweep judges it.
+
+5.3 Input network
+-----------------
+
+The input network was tried at the finger counts where S11 is closest, by
+the trial files under ``benches/studies/input/`` run with the stability
+command of section 2.1 (``make input-study``) at the chosen sizes. The
+results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial file
+     - Change
+     - S11 ff_cold (dB)
+     - S21 ss_hot (dB)
+   * - cin_half_320
+     - CIN of 2 units, 320 fingers
+     - -9.56
+     - 9.01
+   * - cin_half_256
+     - CIN of 2 units, 256 fingers
+     - -10.77
+     - 9.00
+   * - cin_three_256
+     - CIN of 3 units, 256 fingers
+     - -9.87
+     - 9.66
+   * - rt_60_256
+     - RT of 60 ohm, 256 fingers
+     - -8.97
+     - 10.58
+
+A smaller CIN divides the gate drive and costs S21 dB for dB of S11, and a
+larger RT moves S11 the wrong way, as the review found. None of these reaches
+both rows, and 256 fingers also fail vc_margin.
+
+5.4 State of row s11
+--------------------
+
+Three recorded attempts stand behind row s11: the ground, damping and choke
+trials of section 2 (-6.41 to -8.75 dB at 320 fingers), the sweep of
+section 5.2 (-7.83 to -11.29 dB, met only at 192 fingers), and the input
+trials of section 5.3. In this topology S11 can be met only with fewer or smaller fingers,
+which close the window of rows vc_margin and m1_margin. The row therefore
+stays unmet and listed in ``signoff/pending`` with its best figure at the
+chosen sizes, -7.93 dB. A way out that the sweep does not reach is a cascode
+whose M2 is wider than M1, which lowers the VGS of M2 without loading RFIN;
+the cascode stack primitive gives both devices the same fingers.
+
+5.5 Half-finger fault
+---------------------
+
+With the stack at half its fingers (160, trial ``benches/studies/fault/
+half_fingers.toml``, run at the three corners), the mirror ratio halves as
+well, and the least S21 over the bench's conditions falls as given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Chosen sizes
+     - Half fingers
+     - Loss
+   * - tt
+     - 10.38 dB
+     - 5.92 dB
+     - 4.46 dB
+   * - ss_hot
+     - 10.11 dB
+     - 5.64 dB
+     - 4.47 dB
+   * - ff_cold
+     - 10.68 dB
+     - 6.15 dB
+     - 4.53 dB
+
+The greatest S21 of the halved tile is 7.50 dB (ff_cold), below the 10 dB of
+row s21 at every condition, so the fault will be caught on the schematic.
+The loss is larger than the review's 3.8 dB, because the fault halves the
+current with the fingers. Its signoff entry comes with the layout.
+
+6 Model against a transient
+===========================
+
+One transient of the tile at tt checks the model: a 2.4 GHz carrier of
+-20 dBm available from a 50 ohm source at RFIN, 50 mV of ripple at 40 MHz on
+VDD, 64 points a carrier period, 50 ns of settling and a record of one
+ripple period (25 ns, 60 carrier periods), with a coherent FFT at RFLOAD.
+The ripple frequency is chosen for a short record: at 40 MHz the VC filter
+passes little of its slow start, and the gate of M1 (RB against CIN and the
+gate, about 25 ns) has two time constants to settle. A longer settling time
+was not tried. The run was ``taskset -c 7 python3 -m mbark.volterra.driver
+--corner tt --transient --memoryless`` at the chosen sizes, and its figures
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - model sideband at 40 MHz
+     - 44.75 dBc
+   * - transient sideband at 40 MHz, -20 dBm
+     - 43.44 dBc
+   * - difference
+     - 1.31 dB
+   * - model evaluation (extraction, AC runs, operators), one core
+     - 5.85 s
+   * - transient, one core
+     - 121.8 s
+   * - ratio
+     - 20.8
+
+The difference lies inside the 3 dB of row volterra_agreement, which the
+volterra bench will judge at three input levels. The model's sideband at
+40 MHz is 2.6 dB below its value at 1 MHz (47.35 dBc), so 40 MHz is no
+short form of the 1 MHz case. A transient at 1 MHz would need a record of 1 us after the VC
+filter settles, about 40 times this one.

@@ -183,3 +183,82 @@ more than 0.5 dB, while the clean copy passes. On the reference stage the
 same omission (``--drop gmo11``) moves the prediction to 61.94 dBc and the
 error to 16.24 dB, far past the 3 dB of row volterra_reference. The signoff
 fault entry comes with the driver's volterra bench.
+
+5 Driver model
+==============
+
+``mbark/volterra/driver.py`` applies the model to the driver's schematic
+(``make driver-model``). The compound device is one finger pair of the
+cascode stack (M1 under M2, with its own middle node) extracted by
+``extract.py`` at the tile's own bias and scaled by the finger count, because
+every pair of the stack is the same and the Taylor stencil of all 320 pairs
+at once does not converge at the extraction's tolerances. A test extracts a
+stack of four pairs whole and holds it within 2 % of one pair times four
+(``test_scaled_pair_against_a_whole_stack``). The gate of M2 is the second
+gate.
+
+The network around the device comes from AC runs at the frequencies that
+the operators ask for (the ripple, the carrier and both sidebands): y_S from
+the package's SRC bonds and paddle with the SRC pads, y_X from the RFOUT bond
+and the board choke, and y_L from COUT into the 50 ohm port with the RFLOAD
+pad, the snubber and the RFOUT pad. Tests hold each against a hand value at
+2.4 GHz within 1 %. The tile's VSS is taken as ground there, so the ground
+bonds are left out of the model. The ripple reaches the gates of M1 and M2
+as the transfers from VDD of an AC run of the whole tile with the testbench
+reference; a transient of the tile with 10 mV of ripple gives the same
+transfers within 0.5 dB at 1 and 10 MHz
+(``test_ripple_transfers_against_a_transient``).
+
+5.1 Figures at the chosen sizes
+-------------------------------
+
+The runs were ``python3 -m mbark.volterra.driver --corner tt --transient
+--memoryless`` and the same at ss_hot without ``--transient``, at IREF of
+150 uA and 1 MHz ripple. Their figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - bias of the stack: vgs, vds, vcs
+     - 0.5947, 1.1904, 0.8326 V
+     - 0.6219, 1.0704, 0.8791 V
+   * - gm1, gmo11, C2
+     - 101.7 mS, 3.63 mA/V2, -108 fF/V
+     - 95.3 mS, 3.70 mA/V2, -117 fF/V
+   * - ripple on the gate of M1, of M2
+     - 0.0118, 0.0576 V/V
+     - 0.0130, 0.0545 V/V
+   * - model sideband, 50 mV
+     - 47.35 dBc
+     - 47.24 dBc
+   * - share of the drain path, the M1 gate path, the M2 gate path
+     - 0.62, 0.30, 0.25
+     - 0.64, 0.30, 0.22
+   * - largest term shares
+     - C2 0.58, gm2 0.34, gmc11 0.25, gmo11 0.17, go2 0.09
+     - C2 0.59, gm2 0.34, gmc11 0.23, gmo11 0.18, go2 0.11
+   * - memoryless form on the DC-coupled copy
+     - 53.61 dBc (a10 -7.889, a11 -0.6588 /V)
+     - 50.69 dBc (a10 -6.867, a11 -0.8023 /V)
+   * - drain of the tile and of the copy, drain resistor
+     - 1.1906 V and 1.1906 V, 78.84 ohm
+     - 1.0707 V and 1.0706 V, 73.28 ohm
+
+Shares are magnitudes of phasors, so they do not add to one. In the cascode
+the compound gmo11 carries less than a fifth of A11, as the plan expects,
+and the output charge (C2), the gate's own curvature (gm2) and the cross
+term of the two gates (gmc11) carry more. Both bias paths together weigh
+about as much as the drain path. The drain resistor of the DC-coupled copy
+is the real part of the drain's load at 2.4 GHz with the stack's own output
+capacitance, which the choke resonates.
+
+5.2 Against a transient
+-----------------------
+
+One transient of the driver at tt, with the model's figure at the same
+ripple and the time of each on one core, is recorded in the sizing report,
+section 6. The volterra bench will hold the model to the transient at three
+input levels.

@@ -67,3 +67,16 @@ def _run(deck, wanted, folder, files):
         raise SpiceError(f"ngspice exited {result.returncode}, missing "
                          f"{problems[:5]}:\n{tail}")
     return figures, {name: (folder / name).read_text() for name in files}
+
+
+def every_value(log):
+    """Every value printed as 'name = number' in a run's log, in order, by name."""
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                values.setdefault(match.group(1), []).append(float(match.group(2)))
+            except ValueError:
+                raise SpiceError(f"unreadable value in {line.strip()!r}") from None
+    return values

@@ -122,16 +122,20 @@ def test_source_admittance(tile, network):
 
 
 def test_load_admittance_and_output(tile, network):
-    # COUT of 32 um by 32 um (1.5 fF/um^2 and 40 aF/um of edge, 55 mohm) into
-    # 50 ohm beside the RFLOAD pad; snubber of 300 ohm and 10 um by 10 um;
-    # RFOUT pad of 31 fF
+    # one COUT unit (1.5 fF/um^2 and 40 aF/um of edge, 55 mohm) into 50 ohm
+    # beside the RFLOAD pad; snubber of 300 ohm and one cmim square; RFOUT
+    # pad of 31 fF
     def cmim(side):
         return 1.5e-15 * side ** 2 + 40e-18 * 4 * side
 
+    sizes = tile.sizes
+    assert sizes["cout"]["rows"] * sizes["cout"]["columns"] == 1
+    assert sizes["snubber_r"]["resistance"] == 300.0
+
     pad = 1j * OMEGA * 31e-15
     load = 1 / (1 / 50 + pad)
-    cout = 0.055 + 1 / (1j * OMEGA * cmim(32))
-    snubber = 300 + 0.055 + 1 / (1j * OMEGA * cmim(10))
+    cout = 0.055 + 1 / (1j * OMEGA * cmim(sizes["cout"]["width"]))
+    snubber = 300 + 0.055 + 1 / (1j * OMEGA * cmim(sizes["snubber_c"]["width"]))
     expected = 1 / (cout + load) + 1 / snubber + pad
     assert network.load(OMEGA) == pytest.approx(expected, rel=0.01)
     assert network.output(OMEGA) == pytest.approx(load / (cout + load), rel=0.01)
@@ -191,3 +195,23 @@ def test_unknown_corner_and_end_are_refused(tmp_path):
         driver.Tile(netlist.load(), "nokit_corner", folder=tmp_path)
     with pytest.raises(driver.ModelError):
         driver.Tile(netlist.load(), "tt", ls_end=2, folder=tmp_path)
+
+
+@pytest.mark.parametrize("changes", [{"ripple": 7e6}, {"settle": 50.01e-9}])
+def test_transient_sideband_refuses_a_record_that_is_not_coherent(tile, changes):
+    with pytest.raises(driver.ModelError):
+        driver.transient_sideband(tile, **changes)
+
+
+def test_paths_add_up_to_the_whole(found):
+    # the three path contributions are phasors that sum to A11
+    network = found.stage.network
+    w0, ws = OMEGA, 2 * math.pi * found.ripple
+    shares = found.paths()
+    assert set(shares) == {"drain", "gate", "cascode"}
+    assert max(shares.values()) >= 1 / 3
+    without = copy.copy(network)
+    without.gate_ripple = without.cascode_ripple = driver.operators.zero
+    drain = driver.operators.Stage(found.coefficients, without).a11(w0, ws).a11
+    total = found.stage.a11(w0, ws).a11
+    assert shares["drain"] == pytest.approx(abs(drain) / abs(total), rel=1e-9)

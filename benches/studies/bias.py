@@ -34,12 +34,7 @@ def run(condition, driver, bench_package, folder):
     ngspice.run(text, wanted=("idd_ma",), folder=where)
 
     # both IREF ends print each margin, so every printed value is kept
-    figures = {}
-    for line in (where / "run.log").read_text().splitlines():
-        match = ngspice.FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures
+    return ngspice.every_value((where / "run.log").read_text())
 
 
 def main(argv=None):

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from mbark import ngspice, rf                      # noqa: E402
 from mbark.driver import netlist, package          # noqa: E402
+from mbark.driver import corners                    # noqa: E402
 from mbark.driver.corners import CORNERS            # noqa: E402
 
 BENCH = ROOT / "benches" / "sparam.sp"
@@ -59,10 +60,7 @@ def trial(path):
 # ---------------------------------------------------------------------------
 
 def bench_deck(bench, title, corner, driver, bench_package):
-    """bench with its title replaced and the kit, corner and tile set up."""
-    head = [f"* {title}", *corner.header(),
-            f".include {bench_package}", f".include {REFERENCE}", f".include {driver}"]
-    return "\n".join(head + bench.read_text().splitlines()[1:]) + "\n"
+    return corners.bench_deck(bench, title, corner, (bench_package, REFERENCE, driver))
 
 
 def deck(corner, driver, bench_package):

@@ -2,6 +2,7 @@
 # driver.py  Volterra model of the driver tile from its schematic
 # ---------------------------------------------------------------------------
 
+import copy
 import math
 import pathlib
 import re
@@ -11,7 +12,7 @@ import numpy as np
 
 from mbark import ngspice
 from mbark.driver import netlist, package
-from mbark.driver.corners import CORNERS
+from mbark.driver.corners import CORNERS, Corner
 from mbark.volterra import extract, memoryless, operators
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -36,20 +37,27 @@ class ModelError(ValueError):
 
 @dataclass
 class Tile:
-    """The driver's schematic and package include at one corner and IREF."""
+    """The driver's schematic and package include at one corner and IREF.
+
+    corner is a corner's name, or a Corner for a point between corners.
+    """
     sizes: dict
-    corner: str
+    corner: object
     iref: float = 150e-6     # A
     ls_end: int = 0
     lg_end: int = 0
     folder: pathlib.Path = ROOT / "build" / "model"
 
     def __post_init__(self):
-        if self.corner not in CORNERS:
+        if isinstance(self.corner, Corner):
+            self.spec = self.corner
+        elif self.corner in CORNERS:
+            self.spec = CORNERS[self.corner]
+        else:
             raise ModelError(f"no corner {self.corner!r}")
         if self.ls_end not in (0, 1) or self.lg_end not in (0, 1):
             raise ModelError("ls_end and lg_end are 0 or 1")
-        self.folder = pathlib.Path(self.folder)
+        self.folder = pathlib.Path(self.folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.driver = self.folder / "driver.spice"
         self.package = self.folder / "package.spice"
@@ -75,7 +83,7 @@ class Tile:
                 "reset"]
 
     def deck(self, title, control):
-        return "\n".join([f"* {title}", *CORNERS[self.corner].header(), *self.includes(),
+        return "\n".join([f"* {title}", *self.spec.header(), *self.includes(),
                           *self.circuit(), ".control", "set numdgt=12", *self.ends(),
                           *control, ".endc", ".end", ""])
 
@@ -123,7 +131,7 @@ def stack_device(tile):
     cell = "\n".join([".subckt driver_pair D G1 G2 S B", f"XL1 M1 G1 S B {lower}",
                       f"XU1 D G2 M1 B {upper}", ".ends driver_pair"])
     device = extract.Device("driver_pair", cell, ("d", "g", "c", "s", "b"),
-                            "\n".join(CORNERS[tile.corner].header()) + "\n")
+                            "\n".join(tile.spec.header()) + "\n")
     return device, len(pairs)
 
 
@@ -212,7 +220,7 @@ def passive_network(tile, points):
                       for name in ("driver_cout", "driver_snubber_r", "driver_snubber_c"))
     def deck(title, circuit):
         def lines(analysis):
-            return "\n".join([f"* {title}", *CORNERS[tile.corner].header(),
+            return "\n".join([f"* {title}", *tile.spec.header(),
                               f".include {tile.package}", cells, *circuit,
                               ".control", "set numdgt=12", *tile.ends(), *analysis,
                               ".endc", ".end", ""])
@@ -255,6 +263,28 @@ class Model:
     def shares(self):
         """Each term's share of |A11| at the upper sideband."""
         return self.stage.breakdown(2 * math.pi * CARRIER, 2 * math.pi * self.ripple)
+
+    def paths(self):
+        """Share of |A11| carried by the drain path and each bias path.
+
+        A11 is linear in the supply's first-order response, which is the sum
+        of the responses to the choke, the first gate and the second gate, so
+        the paths follow from A11 with the gates' transfers taken away in turn.
+        """
+        network = self.stage.network
+        w0, ws = 2 * math.pi * CARRIER, 2 * math.pi * self.ripple
+
+        def a11(gate, cascode):
+            changed = copy.copy(network)
+            changed.gate_ripple = gate
+            changed.cascode_ripple = cascode
+            return operators.Stage(self.coefficients, changed, self.stage.drop).a11(w0, ws).a11
+
+        total = a11(network.gate_ripple, network.cascode_ripple)
+        drain = a11(operators.zero, operators.zero)
+        with_gate = a11(network.gate_ripple, operators.zero)
+        return {"drain": abs(drain) / abs(total), "gate": abs(with_gate - drain) / abs(total),
+                "cascode": abs(total - with_gate) / abs(total)}
 
 
 def model(tile, ripple=1e6, drop=()):
@@ -323,10 +353,10 @@ def memoryless_dbc(found, amplitude=RIPPLE, compensate=True):
     omega = 2 * math.pi * CARRIER
     drain_ohm = (1 / (network.choke(omega) + network.load(omega)
                       + 1j * omega * found.coefficients.c1)).real
-    vdd = CORNERS[tile.corner].vdd
+    vdd = tile.spec.vdd
     lift = rest["r_drain"] - vdd + rest["r_current"] * drain_ohm if compensate else 0.0
     lines = copy_circuit(tile, drain_ohm, lift, rest["r_gate"])
-    header = "\n".join([*CORNERS[tile.corner].header(), *tile.includes()])
+    header = "\n".join([*tile.spec.header(), *tile.includes()])
     copy, _ = ngspice.run("\n".join(["* DC-coupled copy", header, *lines, ".control",
                                      "set numdgt=12", *tile.ends(), "op",
                                      "let c_drain = v(rfout)", "print c_drain", ".endc",
@@ -367,7 +397,7 @@ def transient_transfers(tile, frequency, periods=1, points=TRANSFER_POINTS):
     step = 1.0 / (frequency * points)
     settle = math.ceil(SETTLE_TAU * filter_time_constant(tile.sizes) * frequency) / frequency
     stop = settle + periods / frequency
-    control = [f"alter @vdd[sin] = [ {CORNERS[tile.corner].vdd:g} {TRANSFER_RIPPLE:g} "
+    control = [f"alter @vdd[sin] = [ {tile.spec.vdd:g} {TRANSFER_RIPPLE:g} "
                f"{frequency:.12g} ]",
                f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
                f"linearize v(vdd) v({GATE}) v({CASCODE})",
@@ -391,6 +421,56 @@ def transient_transfers(tile, frequency, periods=1, points=TRANSFER_POINTS):
 
 
 # ---------------------------------------------------------------------------
+# Transient sideband of the tile
+# ---------------------------------------------------------------------------
+
+SHORT_RIPPLE = 40e6          # Hz, 60 carrier periods, so a record of 25 ns
+SETTLE = 50e-9               # s, the gate and VB bias poles settle, the VC filter passes little
+POINTS = 64                  # samples a carrier period
+
+
+def transient_sideband(tile, ripple=SHORT_RIPPLE, dbm=-20.0, amplitude=RIPPLE,
+                       settle=SETTLE, points=POINTS):
+    """Carrier and larger sideband at RFLOAD from a transient and a coherent FFT.
+
+    The RF source of 50 ohm at RFIN gives dbm of available power. The record
+    holds one ripple period, a whole number of carrier periods.
+    """
+    step = 1.0 / (CARRIER * points)
+    record = 1.0 / ripple
+    for name, span in (("record", record), ("settling time", settle)):
+        if abs(span / step - round(span / step)) > 1e-6:
+            raise ModelError(f"the {name} is not a whole number of steps")
+    if abs(CARRIER / ripple - round(CARRIER / ripple)) > 1e-9:
+        raise ModelError("the ripple does not divide the carrier")
+    source = 2 * math.sqrt(2 * 50 * 10 ** (dbm / 10) / 1000)
+    lines = []
+    for line in tile.circuit():
+        if line.startswith("RP1 "):
+            line = f"RP1 rf p1 50\nVRF rf 0 dc 0 sin(0 {source:.9g} {CARRIER:.12g})"
+        lines.append(line)
+    stop = settle + record
+    control = [*tile.ends(),
+               f"alter @vdd[sin] = [ {tile.spec.vdd:g} {amplitude:g} {ripple:.12g} ]",
+               f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
+               "linearize v(p2)", "wrdata record.txt v(p2)"]
+    deck = "\n".join([f"* transient sideband at {tile.spec.name}", *tile.spec.header(),
+                      *tile.includes(), *lines, ".control", "set numdgt=12", *control,
+                      ".endc", ".end", ""])
+    _, files = ngspice.run(deck, (), None, ("record.txt",))
+    data = np.loadtxt(files["record.txt"].splitlines())
+    start = int(round(settle / step))
+    count = int(round(record / step))
+    if len(data) < start + count:
+        raise ModelError(f"the record holds {len(data)} samples, not {start + count}")
+    spectrum = np.fft.rfft(data[start:start + count, 1]) * 2 / count
+    carrier = int(round(CARRIER * record))
+    upper, lower = abs(spectrum[carrier + 1]), abs(spectrum[carrier - 1])
+    return {"carrier": abs(spectrum[carrier]), "upper": upper, "lower": lower,
+            "sideband_dbc": 20 * math.log10(abs(spectrum[carrier]) / max(upper, lower))}
+
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
@@ -404,6 +484,8 @@ def main(argv=None):
     parser.add_argument("--iref", type=float, default=150e-6)
     parser.add_argument("--ripple", type=float, default=1e6)
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "model")
+    parser.add_argument("--transient", action="store_true",
+                        help="also the transient sideband at the short ripple, timed")
     parser.add_argument("--memoryless", action="store_true",
                         help="also the memoryless form on the DC-coupled copy")
     options = parser.parse_args(argv)
@@ -418,6 +500,22 @@ def main(argv=None):
     for name, value in found.coefficients.named().items():
         print(f"  {name:6s} {value: .5g}")
     print(f"sideband_dbc = {found.sideband_dbc():.4f}")
+    omega = 2 * math.pi * options.ripple
+    print(f"gate_transfer = {abs(found.stage.network.gate_ripple(omega)):.5f}")
+    print(f"cascode_transfer = {abs(found.stage.network.cascode_ripple(omega)):.5f}")
+    if options.transient:
+        start = time.perf_counter()
+        short = model(found.tile, SHORT_RIPPLE)
+        model_seconds = time.perf_counter() - start
+        start = time.perf_counter()
+        measured = transient_sideband(found.tile)
+        transient_seconds = time.perf_counter() - start
+        print(f"model at {SHORT_RIPPLE:g} Hz: {short.sideband_dbc():.3f} dBc in "
+              f"{model_seconds:.2f} s")
+        print(f"transient at {SHORT_RIPPLE:g} Hz, -20 dBm: {measured['sideband_dbc']:.3f} dBc "
+              f"in {transient_seconds:.1f} s")
+        print(f"difference_db = {short.sideband_dbc() - measured['sideband_dbc']:.3f}")
+        print(f"time_ratio = {transient_seconds / model_seconds:.1f}")
     if options.memoryless:
         copy = memoryless_dbc(found)
         print(f"memoryless: drain {copy['tile_drain']:.4f} V, copy {copy['copy_drain']:.4f} V, "
@@ -425,6 +523,8 @@ def main(argv=None):
         print(f"memoryless_dbc = {copy['sideband_dbc']:.4f}")
     for name, share in sorted(found.shares().items(), key=lambda item: -item[1]):
         print(f"  share {name:7s} {share:.4f}")
+    for name, share in found.paths().items():
+        print(f"  path  {name:7s} {share:.4f}")
     print(f"model_seconds = {seconds:.2f}")
     return 0
 

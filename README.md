@@ -19,8 +19,8 @@ match, compression and current rows over corners and mismatch, and keep the
 50 mV supply ripple sideband at least 34 dBc below the carrier. A multiport
 Volterra model of supply rejection sizes the driver. The driver's schematic,
 its bias branches, the package model and the testbench reference are built,
-and the sparam and supply benches measure it at every corner through
-`signoff run`. The design documents are in `doc/`, and the open items are
+its sizes are written by a sweep against the model and the benches, and the
+sparam and supply benches measure it at every corner through `signoff run`. The design documents are in `doc/`, and the open items are
 listed in `signoff/pending`.
 
 ## 1 Set-up
@@ -127,6 +127,9 @@ following make targets.
 | `make volterra-reference` | model against transient on the single-device reference stage |
 | `make stability-study` | sparam bench on every ground and damping trial of the sizing report |
 | `make bias-study`      | supply bench on every VC branch trial of the sizing report |
+| `make input-study`     | sparam bench on the input network trials of the sizing report |
+| `make sizing`          | the sizing sweep; writes `doc/sizing_sweep.csv` and `mbark/driver/sizes.toml` |
+| `make driver-model`    | Volterra model of the driver at tt and ss_hot, against a transient at tt |
 
 ## 6 Repository
 
@@ -138,7 +141,7 @@ The repository is laid out as follows.
 | `mbark/ngspice.py`   | batch ngspice runs with the kit's set-up           |
 | `mbark/primitives/`  | one generator a file, and the library of sizes     |
 | `mbark/checks/`      | the project's own checks, such as the PCell comparison |
-| `mbark/volterra/`    | extraction, operators and checks of the supply-ripple model |
+| `mbark/volterra/`    | extraction, operators, checks, the driver's model and its sizing sweep |
 | `mbark/driver/`      | sizes, schematic writer, package model and reference check of the driver |
 | `mbark/rf.py`        | S-parameters and mu from two AC sweeps               |
 | `mbark/build.py`     | writes every GDS and subcircuit into `build/`      |
