@@ -486,6 +486,8 @@ def main(argv=None):
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "model")
     parser.add_argument("--transient", action="store_true",
                         help="also the transient sideband at the short ripple, timed")
+    parser.add_argument("--settle", type=float, default=SETTLE,
+                        help="settling time of the transient, s")
     parser.add_argument("--memoryless", action="store_true",
                         help="also the memoryless form on the DC-coupled copy")
     options = parser.parse_args(argv)
@@ -508,7 +510,7 @@ def main(argv=None):
         short = model(found.tile, SHORT_RIPPLE)
         model_seconds = time.perf_counter() - start
         start = time.perf_counter()
-        measured = transient_sideband(found.tile)
+        measured = transient_sideband(found.tile, settle=options.settle)
         transient_seconds = time.perf_counter() - start
         print(f"model at {SHORT_RIPPLE:g} Hz: {short.sideband_dbc():.3f} dBc in "
               f"{model_seconds:.2f} s")

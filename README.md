@@ -80,11 +80,11 @@ times are given in the following table.
 
 | Step     | 8 cores | 2 cores | Run                                      |
 |----------|---------|---------|------------------------------------------|
-| install  | 26 s    | 25 s    | `.ci/run` on a clean clone of 27b0542    |
-| test     | 32 s    | 34 s    | same runs                                |
-| build    | 5 s     | 5 s     | same runs                                |
-| signoff  | 308 s   | 1163 s  | same runs, both configurations           |
-| total    | 371 s   | 1227 s  | same runs                                |
+| install  | 26 s    | 33 s    | `.ci/run` on a clean clone of 9a4cdd6    |
+| test     | 90 s    | 107 s   | same runs                                |
+| build    | 6 s     | 8 s     | same runs                                |
+| signoff  | 403 s   | 1261 s  | same runs, both configurations           |
+| total    | 525 s   | 1409 s  | same runs                                |
 
 The 2-core run was limited with `taskset -c 0,1`.
 
