@@ -6,6 +6,7 @@ import tomllib
 
 import pytest
 
+from mbark import ngspice
 from mbark.volterra import sizing
 
 BOUNDS = sizing.limits()
@@ -72,28 +73,20 @@ def test_a_point_just_past_a_limit_is_refused(name):
 # Choice between unequal points, both orders
 # ---------------------------------------------------------------------------
 
+# the better point, the other point, and whether the better one meets every row
+CHOICES = {
+    "more rf margin among met points": (row(s21_db=10.8, s11_db=-10.9), row(s21_db=10.1), True),
+    "least shortfall when none meets": (row(s11_db=-9.8), row(s11_db=-9.0, s21_db=9.9), False),
+    "fewer missed rows first": (row(s11_db=-8.0), row(s11_db=-9.5, s21_db=9.8), False),
+}
+
+
+@pytest.mark.parametrize("case", sorted(CHOICES))
 @pytest.mark.parametrize("reverse", [False, True])
-def test_the_met_point_with_more_rf_margin_is_chosen(reverse):
-    narrow = row(s21_db=10.1)
-    wide = row(s21_db=10.8, s11_db=-10.9)
-    rows = [wide, narrow][::-1] if reverse else [wide, narrow]
-    assert sizing.choose(rows, BOUNDS) == (wide, True)
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_the_least_shortfall_is_chosen_when_none_meets(reverse):
-    near = row(s11_db=-9.8)
-    far = row(s11_db=-9.0, s21_db=9.9)
-    rows = [near, far][::-1] if reverse else [near, far]
-    assert sizing.choose(rows, BOUNDS) == (near, False)
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_fewer_missed_rows_come_before_a_smaller_shortfall(reverse):
-    one = row(s11_db=-8.0)
-    two = row(s11_db=-9.5, s21_db=9.8)
-    rows = [one, two][::-1] if reverse else [one, two]
-    assert sizing.choose(rows, BOUNDS) == (one, False)
+def test_choice_between_unequal_points_in_both_orders(case, reverse):
+    better, other, met = CHOICES[case]
+    rows = [other, better] if reverse else [better, other]
+    assert sizing.choose(rows, BOUNDS) == (better, met)
 
 
 def test_choose_refuses_an_empty_sweep():
@@ -175,10 +168,10 @@ def test_set_value_refuses_a_missing_table_or_key():
 
 def test_every_value_keeps_repeated_names_in_order():
     log = "vc_margin_v = 7.1e-02\nnoise line\nvc_margin_v = 5.2e-02\nidd_ma = 11.5\n"
-    found = sizing.ngspice.every_value(log)
+    found = ngspice.every_value(log)
     assert found == {"vc_margin_v": [0.071, 0.052], "idd_ma": [11.5]}
 
 
 def test_every_value_refuses_a_garbled_number():
-    with pytest.raises(sizing.ngspice.SpiceError):
-        sizing.ngspice.every_value("idd_ma = eleven\n")
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.every_value("idd_ma = eleven\n")

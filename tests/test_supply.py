@@ -2,19 +2,13 @@
 # test_supply.py  figures of the supply bench's control section
 # ---------------------------------------------------------------------------
 
-import pathlib
-import sys
-
 import pytest
 
 from mbark import ngspice
-from mbark.driver import netlist, package
+from mbark.driver import benches, netlist
+from mbark.driver.corners import CORNERS
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "supply.sp"
-sys.path.insert(0, str(ROOT / "benches" / "studies"))
-
-import bias  # noqa: E402
+BENCH = benches.SUPPLY
 
 
 def bench_line(name):
@@ -55,12 +49,8 @@ def test_reference_margin_of_equal_devices():
 def test_idd_against_the_rail_current(tmp_path):
     # the rail also feeds the reference's replica (iref) and its cascode
     # gate bias (iref / 2 + 75 uA), which idd_ma must leave out
-    driver = tmp_path / "driver.spice"
-    bench_package = tmp_path / "package.spice"
-    sizes = netlist.load()
-    driver.write_text(netlist.netlist(sizes))
-    bench_package.write_text(package.include(package.check(sizes)))
-    deck = bias.deck("tt", 1.2, 27, driver, bench_package).replace(
+    includes = benches.write_tile(netlist.load(), tmp_path)
+    deck = benches.bench_deck(benches.SUPPLY, "supply at tt", CORNERS["tt"], includes).replace(
         "print idd_ma", "print idd_ma\nlet rail_ma = -i(vdd) * 1e3\nprint rail_ma")
     figures, _ = ngspice.run(deck, ["idd_ma", "rail_ma"])
     replica_ma = (165e-6 + 165e-6 / 2 + 75e-6) * 1e3

@@ -13,28 +13,18 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "studies"))
 
-from mbark import ngspice                           # noqa: E402
-from mbark.driver import netlist, package          # noqa: E402
+from mbark.driver import benches, netlist           # noqa: E402
 from mbark.driver.corners import PROCESS            # noqa: E402
-from stability import bench_deck, trial              # noqa: E402
+from stability import trial                         # noqa: E402
 
-BENCH = ROOT / "benches" / "supply.sp"
 FIGURES = ("iref_headroom_v", "vc_margin_v", "m1_margin_v", "reference_margin_v")
 
 
-def deck(process, vdd, temperature, driver, bench_package):
-    corner = PROCESS[process].at(vdd, temperature)
-    return bench_deck(BENCH, f"bias study at {process}, {vdd} V, {temperature} C",
-                      corner, driver, bench_package)
-
-
-def run(condition, driver, bench_package, folder):
-    text = deck(*condition, driver, bench_package)
-    where = folder / "_".join(str(part) for part in condition)
-    ngspice.run(text, wanted=("idd_ma",), folder=where)
-
-    # both IREF ends print each margin, so every printed value is kept
-    return ngspice.every_value((where / "run.log").read_text())
+def run(condition, includes, folder):
+    process, vdd, temperature = condition
+    return benches.supply(PROCESS[process].at(vdd, temperature),
+                          folder / "_".join(str(part) for part in condition), includes,
+                          "bias study")
 
 
 def main(argv=None):
@@ -46,14 +36,7 @@ def main(argv=None):
     sizes, about, edits = trial(options.trial)
     name = options.trial.stem if options.trial else "start"
     folder = options.out / f"bias_{name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    driver = folder / "driver.spice"
-    bench_package = folder / "package.spice"
-    text = netlist.netlist(sizes, options.trial or netlist.SIZES)
-    for old, new in edits:
-        text = text.replace(old, new)
-    driver.write_text(text)
-    bench_package.write_text(package.include(package.check(sizes)))
+    includes = benches.write_tile(sizes, folder, options.trial or netlist.SIZES, edits)
 
     conditions = [(process, 1.08, temperature) for process, temperature
                   in itertools.product(("tt", "ss", "ff"), (-40, 85))]
@@ -61,7 +44,7 @@ def main(argv=None):
                    in (("ff", 1.32, 85), ("ff", 1.32, -40))]
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         results = list(zip(conditions, pool.map(
-            lambda condition: run(condition, driver, bench_package, folder), conditions)))
+            lambda condition: run(condition, includes, folder), conditions)))
 
     print(f"trial {name}: {about}")
     print(f"  {'condition':18s} {'idd_ma':>17s}   {'headroom':>17s} {'vc_margin':>17s} "

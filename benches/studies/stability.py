@@ -13,13 +13,10 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from mbark import ngspice, rf                      # noqa: E402
-from mbark.driver import netlist, package          # noqa: E402
-from mbark.driver import corners                    # noqa: E402
+from mbark import rf                               # noqa: E402
+from mbark.driver import benches, netlist, package  # noqa: E402
 from mbark.driver.corners import CORNERS            # noqa: E402
 
-BENCH = ROOT / "benches" / "sparam.sp"
-REFERENCE = ROOT / "benches" / "reference.spice"
 RF_BAND = 1e9               # Hz, mu is also shown above it
 NAMES = {"ls0": "LS_min", "ls1": "LS_max", "lg0": "LG_min", "lg1": "LG_max",
          "i135u": "IREF -10 %", "i165u": "IREF +10 %"}
@@ -59,23 +56,10 @@ def trial(path):
 # Runs
 # ---------------------------------------------------------------------------
 
-def bench_deck(bench, title, corner, driver, bench_package):
-    return corners.bench_deck(bench, title, corner, (bench_package, REFERENCE, driver))
-
-
-def deck(corner, driver, bench_package):
-    return bench_deck(BENCH, f"stability study at {corner}", CORNERS[corner],
-                      driver, bench_package)
-
-
-def run_corner(corner, folder, driver, bench_package):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("sparam_*.raw"):
-        stale.unlink()
-    ngspice.run(deck(corner, driver, bench_package), folder=folder)
+def run_corner(corner, folder, includes):
     rows = []
-    for tag in rf.conditions(folder):
-        network = rf.read_condition(folder, tag)
+    for tag, network in benches.sparam(CORNERS[corner], folder, includes,
+                                       "stability study").items():
         figures = rf.s_db(network)
         lowest, frequency = rf.mu_minimum(network)
         above = rf.mu(network)[network.f >= RF_BAND].min()
@@ -100,21 +84,11 @@ def main(argv=None):
     sizes, about, edits = trial(options.trial)
     name = options.trial.stem if options.trial else "start"
     folder = options.out / name
-    folder.mkdir(parents=True, exist_ok=True)
-    driver = folder / "driver.spice"
-    bench_package = folder / "package.spice"
-    text = netlist.netlist(sizes, options.trial or netlist.SIZES)
-    for old, new in edits:
-        if text.count(old) != 1:
-            raise SystemExit(f"edit {old!r} matches {text.count(old)} lines of the netlist")
-        text = text.replace(old, new)
-    driver.write_text(text)
-    checked = package.check(sizes)
-    bench_package.write_text(package.include(checked, str(options.trial or "sizes.toml")))
-    ends = package.ends(checked)
+    includes = benches.write_tile(sizes, folder, options.trial or netlist.SIZES, edits)
+    ends = package.ends(package.check(sizes))
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(options.corners)) as pool:
-        jobs = [pool.submit(run_corner, corner, folder / corner, driver, bench_package)
+        jobs = [pool.submit(run_corner, corner, folder / corner, includes)
                 for corner in options.corners]
         rows = [row for job in jobs for row in job.result()]
 

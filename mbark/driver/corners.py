@@ -42,9 +42,3 @@ CORNERS = {corner.name: corner for corner in (
 # process alone, at the supply and temperature a row asks for
 PROCESS = {"tt": CORNERS["tt"], "ss": CORNERS["ss_hot"], "ff": CORNERS["ff_cold"]}
 
-
-def bench_deck(bench, title, corner, includes):
-    """A bench deck with its title line replaced, set up at corner with includes."""
-    lines = pathlib.Path(bench).read_text().splitlines()
-    return "\n".join([f"* {title}", *corner.header(), *(f".include {path}" for path in includes),
-                      *lines[1:]]) + "\n"

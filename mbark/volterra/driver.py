@@ -2,22 +2,22 @@
 # driver.py  Volterra model of the driver tile from its schematic
 # ---------------------------------------------------------------------------
 
+import argparse
 import copy
 import math
 import pathlib
 import re
+import time
 from dataclasses import dataclass
 
 import numpy as np
 
 from mbark import ngspice
-from mbark.driver import netlist, package
+from mbark.driver import benches, netlist
 from mbark.driver.corners import CORNERS, Corner
 from mbark.volterra import extract, memoryless, operators
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-SUPPLY = ROOT / "benches" / "supply.sp"
-REFERENCE = ROOT / "benches" / "reference.spice"
 CARRIER = 2.4e9              # Hz
 RIPPLE = 0.05                # V, the specification's supply ripple
 MATCH = 1e-9                 # relative frequency match of a table entry
@@ -58,20 +58,15 @@ class Tile:
         if self.ls_end not in (0, 1) or self.lg_end not in (0, 1):
             raise ModelError("ls_end and lg_end are 0 or 1")
         self.folder = pathlib.Path(self.folder).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.driver = self.folder / "driver.spice"
-        self.package = self.folder / "package.spice"
-        self.driver.write_text(netlist.netlist(self.sizes))
-        self.checked = package.check(self.sizes)
-        self.package.write_text(package.include(self.checked))
+        self.files = benches.write_tile(self.sizes, self.folder)
+        self.package, _, self.driver = self.files
 
     def includes(self):
-        return [f".include {self.package}", f".include {REFERENCE}",
-                f".include {self.driver}"]
+        return [f".include {path}" for path in self.files]
 
     def circuit(self):
         """The supply bench's circuit at this IREF, without its control section."""
-        text = SUPPLY.read_text()
+        text = benches.SUPPLY.read_text()
         body = text[:text.index(".control")].splitlines()[1:]
         body = [re.sub(r"^\.param iref=\S+", f".param iref={self.iref:.9g}", line)
                 for line in body]
@@ -475,9 +470,6 @@ def transient_sideband(tile, ripple=SHORT_RIPPLE, dbm=-20.0, amplitude=RIPPLE,
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
-    import argparse
-    import time
-
     parser = argparse.ArgumentParser(description="Volterra model of the driver tile")
     parser.add_argument("--sizes", type=pathlib.Path, default=netlist.SIZES)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))

@@ -13,15 +13,13 @@ import re
 import sys
 import tomllib
 
-from mbark import ngspice, rf
-from mbark.driver import netlist, package
-from mbark.driver.corners import CORNERS, PROCESS, bench_deck
+from mbark import rf
+from mbark.driver import benches, netlist
+from mbark.driver.corners import CORNERS, PROCESS
 from mbark.volterra import driver
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "driver.limits.toml"
-SPARAM = ROOT / "benches" / "sparam.sp"
-SUPPLY = ROOT / "benches" / "supply.sp"
 SIZES = netlist.SIZES
 CSV = ROOT / "doc" / "sizing_sweep.csv"
 RIPPLE_HZ = 1e6
@@ -121,32 +119,15 @@ def choose(rows, bounds):
 # Figures of one point
 # ---------------------------------------------------------------------------
 
-def _sparam(corner, folder, includes):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("sparam_*.raw"):
-        stale.unlink()
-    ngspice.run(bench_deck(SPARAM, f"sizing at {corner.name}", corner, includes), folder=folder)
-    return {tag: rf.read_condition(folder, tag) for tag in rf.conditions(folder)}
-
-
-def _supply(corner, folder, includes):
-    ngspice.run(bench_deck(SUPPLY, f"sizing at {corner.process}", corner, includes),
-                ["idd_ma"], folder=folder)
-    return ngspice.every_value((folder / "run.log").read_text())
-
-
 def evaluate(sizes, folder):
     """Every row's figure of one point, each at its own worst point."""
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "driver.spice").write_text(netlist.netlist(sizes))
-    (folder / "package.spice").write_text(package.include(package.check(sizes)))
-    includes = (folder / "package.spice", driver.REFERENCE, folder / "driver.spice")
+    includes = benches.write_tile(sizes, folder)
     figures = {}
 
     # s11 and stability at ff_cold, LS_min; s21 at ss_hot, LS_max, IREF -10 %
-    cold = _sparam(CORNERS["ff_cold"], folder / "ff_cold", includes)
-    hot = _sparam(CORNERS["ss_hot"], folder / "ss_hot", includes)
+    cold = benches.sparam(CORNERS["ff_cold"], folder / "ff_cold", includes, "sizing")
+    hot = benches.sparam(CORNERS["ss_hot"], folder / "ss_hot", includes, "sizing")
     figures["s11_db"] = max(rf.s_db(network)["s11_db"] for tag, network in cold.items()
                             if "_ls0_" in tag)
     figures["mu_min"] = min(rf.mu_minimum(network)[0] for tag, network in cold.items()
@@ -155,10 +136,10 @@ def evaluate(sizes, folder):
                             if tag.startswith("i135u_ls1_"))
 
     # idd at ff, 1.32 V, 85 C; the margins at 1.08 V, hot and cold
-    idd = _supply(PROCESS["ff"].at(1.32, 85), folder / "ff_1.32_85", includes)
+    idd = benches.supply(PROCESS["ff"].at(1.32, 85), folder / "ff_1.32_85", includes, "sizing")
     figures["idd_ma"] = idd["idd_ma"][-1]
-    runs = [_supply(PROCESS[process].at(1.08, temperature),
-                    folder / f"{process}_1.08_{temperature}", includes)
+    runs = [benches.supply(PROCESS[process].at(1.08, temperature),
+                           folder / f"{process}_1.08_{temperature}", includes, "sizing")
             for process in ("tt", "ss", "ff") for temperature in (-40, 85)]
     for name in ("vc_margin_v", "m1_margin_v", "iref_headroom_v", "reference_margin_v"):
         figures[name] = min(value for run in runs for value in run[name])

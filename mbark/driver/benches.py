@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# benches.py  driver benches run on trial sizes outside signoff
+# ---------------------------------------------------------------------------
+
+import pathlib
+
+from mbark import ngspice, rf
+from mbark.driver import netlist, package, source_name
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+SPARAM = ROOT / "benches" / "sparam.sp"
+SUPPLY = ROOT / "benches" / "supply.sp"
+REFERENCE = ROOT / "benches" / "reference.spice"
+
+
+def bench_deck(bench, title, corner, includes):
+    """A bench deck with its title line replaced, set up at corner with includes."""
+    lines = pathlib.Path(bench).read_text().splitlines()
+    return "\n".join([f"* {title}", *corner.header(), *(f".include {path}" for path in includes),
+                      *lines[1:]]) + "\n"
+
+
+def write_tile(sizes, folder, source=netlist.SIZES, edits=()):
+    """Schematic and package include of sizes in folder; the includes of a bench.
+
+    Each edit replaces one netlist line, for an arrangement that netlist.py
+    does not draw, and must match exactly once.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = netlist.netlist(sizes, source_name(source))
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise ValueError(f"edit {old!r} matches {text.count(old)} lines of the netlist")
+        text = text.replace(old, new)
+    (folder / "driver.spice").write_text(text)
+    (folder / "package.spice").write_text(package.include(package.check(sizes), source_name(source)))
+    return (folder / "package.spice", REFERENCE, folder / "driver.spice")
+
+
+def sparam(corner, folder, includes, title="sparam bench"):
+    """The sparam bench at corner: a network for each condition tag."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("sparam_*.raw"):
+        stale.unlink()
+    ngspice.run(bench_deck(SPARAM, f"{title} at {corner.name}", corner, includes),
+                folder=folder)
+    return {tag: rf.read_condition(folder, tag) for tag in rf.conditions(folder)}
+
+
+def supply(corner, folder, includes, title="supply bench"):
+    """The supply bench at corner: every printed value by name, both IREF ends."""
+    folder = pathlib.Path(folder)
+    ngspice.run(bench_deck(SUPPLY, f"{title} at {corner.process}, {corner.vdd:g} V, "
+                                   f"{corner.temperature:g} C", corner, includes),
+                ["idd_ma"], folder=folder)
+    return ngspice.every_value((folder / "run.log").read_text())
