@@ -15,7 +15,7 @@ CONFIGS := signoff/primitives.toml signoff/driver.toml
 
 .PHONY: all install build test signoff pending mirror-mismatch cascode-tran \
         volterra-reference stability-study bias-study sizing driver-model \
-        input-study clean
+        input-study ripple-full vc-ideal-study clean
 
 all: build
 
@@ -100,6 +100,12 @@ sizing: install
 driver-model: install
 	$(PY) -m mbark.volterra.driver --corner tt --transient --memoryless
 	$(PY) -m mbark.volterra.driver --corner ss_hot --memoryless
+
+ripple-full: install
+	$(PY) -m mbark.driver.ripple_full
+
+vc-ideal-study: install
+	$(PY) benches/studies/vc_ideal.py
 
 clean:
 	rm -rf build spec

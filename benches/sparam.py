@@ -3,16 +3,14 @@
 # sparam.py  S-parameter and mu figures of the sparam bench
 # ---------------------------------------------------------------------------
 
-import argparse
 import math
-import os
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mbark import rf  # noqa: E402
+from mbark import post, rf  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "driver.limits.toml"
 ROW = "s21"
@@ -51,22 +49,7 @@ def report(folder, limits):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sparam bench figures")
-    parser.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
-    parser.add_argument("--limits", default=str(LIMITS), help="limits TOML file")
-    args = parser.parse_args(argv)
-
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("sparam: neither --dir nor SIGNOFF_DIR is set", file=sys.stderr)
-        return 1
-    try:
-        lines = report(pathlib.Path(folder), args.limits)
-    except rf.RfError as error:
-        print(f"sparam: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post.main("sparam", report, (rf.RfError,), LIMITS, argv)
 
 
 if __name__ == "__main__":

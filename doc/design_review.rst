@@ -59,8 +59,10 @@ The findings of the first review are listed in the following table.
      - The reference stage is built: gmo11 carries 0.90 of its A11, and
        dropping it moves the prediction by 16.2 dB (``doc/volterra.rst``).
        Tests ``test_clean_copy_passes_the_gmo11_case`` and
-       ``test_dropped_gmo11_fails_the_gmo11_case``. The signoff fault entry
-       is planned with the driver's volterra bench.
+       ``test_dropped_gmo11_fails_the_gmo11_case``. The [[fault]] entry of
+       ``signoff/driver.toml`` is caught by ``signoff run`` through
+       volterra_reference/schematic (16.24 dB; supply-ripple model report,
+       section 6.3).
    * - 1.5
      - Plain derivatives double gm2 and go2 and flip the sign of gmb1, which
        moves the prediction by 2.9 dB and hides the gmo11 fault.
@@ -76,8 +78,10 @@ The findings of the first review are listed in the following table.
      - The gate of M2 is a further input of the compound device.
      - ``test_compound_device_with_ripple_on_both_gates`` on a two-gate
        polynomial device, with none and 30 percent of the ripple on the
-       second gate. The driver's transient with VC ideal and as built is
-       planned.
+       second gate. The driver's model tracks its ripple-bench transient
+       within 1 dB with VCG held ideal and as built, at 1 MHz and at the
+       short form (``make vc-ideal-study``; supply-ripple model report,
+       section 6.4).
    * - 1.7
      - The memoryless form is zero over zero on the tile as built, because CIN
        and COUT are open at DC.
@@ -92,8 +96,8 @@ The findings of the first review are listed in the following table.
      - S21 follows its own trade-offs, and a fault that escapes stays a
        listed miss.
      - The sizing report, section 5.5: halving the stack (and with it the
-       mirror ratio) loses 4.46 to 4.53 dB at the three corners, and the
-       greatest S21 left is 7.50 dB, so the fault will be caught on the
+       mirror ratio) loses 4.34 to 4.52 dB at the three corners, and the
+       greatest S21 left is 7.71 dB, so the fault will be caught on the
        schematic. The fault entry comes with the layout.
    * - 1.9
      - 0.3 pF of extracted capacitance on the gate and RFIN takes S11 at
@@ -225,7 +229,7 @@ table, with the bench, test or study that now covers each and its state.
      - M3 sits under a copy of M2 with its gate at VC.
      - Block XM3 of the schematic. The supply bench gives a spread of
        1.263:1 over corner, temperature, supply and IREF (sizing report,
-       3.3). Rows idd (11.52 mA) and s21 (10.06 dB) are met on the
+       3.3). Rows idd (11.52 mA) and s21 (10.31 dB) are met on the
        schematic.
    * - 3.3
      - The sizing judged tt and ss_hot, but IDD, S11 and vc_margin are
@@ -238,7 +242,7 @@ table, with the bench, test or study that now covers each and its state.
        IREF +10 % (vc_margin) and tt, -40 C, IREF -10 % (m1_margin), both
        met by about 2 mV. The sizing sweep judges each row at its own worst
        point (sizing report, section 5.1). At the chosen sizes S11 is worst
-       at ss_hot, 0.07 dB beyond ff_cold.
+       at ss_hot, 0.02 dB beyond ff_cold.
    * - 3.4
      - VC carried 0.29 V/V of the supply ripple at 1 MHz, because CC against
        the diode put the pole near 12 MHz, and the 10 MHz short form read
@@ -249,8 +253,10 @@ table, with the bench, test or study that now covers each and its state.
      - Blocks XRVC, XVCP and XVCN of the schematic. The model's transfers to
        both gates, from AC runs of the tile, agree with a transient within
        0.5 dB at 1 and 10 MHz (``test_ripple_transfers_against_a_transient``);
-       at 1 MHz the gate of M2 carries about 0.05 V/V at tt and ss_hot. The
-       ripple bench with VC ideal and as built is planned.
+       at 1 MHz the gate of M2 carries about 0.045 V/V at tt and ss_hot. The
+       ripple bench's short form is chosen from the model of this network
+       and confirmed by ``make ripple-full`` within 1 dB at tt and ss_hot
+       (supply-ripple model report, section 6.2).
    * - 3.5
      - With both replica devices diode-connected, the reference's output
        device sat 37 to 122 mV from VDD against a VDSsat of 255 to 392 mV,
@@ -272,10 +278,10 @@ table, with the bench, test or study that now covers each and its state.
        LS_min, keeping the 0.3 pF allowance.
      - The sparam bench prints s11_db at every condition, and the sizing
        sweep searched finger count, choke, COUT and the VC branch with input
-       network trials beside it (sizing report, section 5). S11 can be met
-       only with fewer fingers, which close the window of rows vc_margin and
-       m1_margin, so the row is out of reach in this topology and stays
-       listed with its best figure, -7.93 dB at ss_hot.
+       network trials beside it (sizing report, section 5). On the schematic
+       with the stack's shared diffusion counted (sizing report, section 7)
+       and CIN of three units, S11 is met at every corner, -10.29 dB at
+       ss_hot; the 0.3 pF allowance is not covered by that margin.
 
 4 Reference source study
 ========================

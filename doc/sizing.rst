@@ -15,10 +15,10 @@ bond pad capacitors of section 1 and the testbench reference
 ground arrangement and the damping, the bias study of section 3 the VC
 branch, and the sweep of section 5 the finger count, the choke, COUT and the
 VC branch current, which ``mbark/volterra/sizing.py`` writes into
-sizes.toml.
+sizes.toml, and the input study of section 5.3 the input capacitor.
 
 Every figure below is from the schematic with the kit's models, without
-extraction or mismatch.
+extraction, and without mismatch except the yield row of section 4.
 
 1 Bond pad capacitance
 ======================
@@ -389,10 +389,12 @@ IREF, IDD moves by 4 % over corner, temperature and supply.
 4 Schematic figures
 ===================
 
-With the sizes written by the sweep of section 5, ``signoff run
-signoff/driver.toml`` measures the rows of the sparam and supply benches on
-the schematic at every corner. The least margin of each row and where it
-falls are given in the following table.
+With the sizes written by the sweep of section 5 and the input network of
+section 5.3, ``signoff run signoff/driver.toml`` measures the rows of the
+sparam, supply, ripple and volterra benches on the schematic at every
+corner. The schematic writes the stack as two devices with one middle net
+(section 7). The least margin of each row and where it falls are given in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -404,14 +406,14 @@ falls are given in the following table.
      - State
    * - s21
      - at least 10 dB
-     - 10.11 dB
+     - 10.31 dB
      - ss_hot, LS_max, IREF -10 %
      - met
    * - s11
      - at most -10 dB
-     - -7.93 dB
-     - ss_hot (-8.00 dB at ff_cold)
-     - missed
+     - -10.29 dB
+     - ss_hot (-10.31 dB at ff_cold)
+     - met
    * - stability
      - mu at least 1
      - 1.000001
@@ -434,7 +436,7 @@ falls are given in the following table.
      - met
    * - m1_margin
      - at least 50 mV
-     - 51.9 mV
+     - 51.8 mV
      - tt at -40 C, 1.08 V, IREF -10 %
      - met
    * - reference_margin
@@ -444,14 +446,15 @@ falls are given in the following table.
      - met
    * - s21_yield
      - at least 0.9
-     - 0.625
+     - 0.90
      - ss_hot, 1.08 V, 40 samples
-     - missed
+     - met, on the limit
 
-Row s21 holds at every corner, but only by 0.11 dB at ss_hot, so more than a
-third of the mismatch samples at ss_hot and 1.08 V miss it, and the yield row
-fails there. S11 misses by about 2 dB at every corner, and section 5 shows
-why the present topology cannot meet it together with the bias margins.
+The sideband and model rows are given in the supply-ripple model report,
+section 6. Rows s21 and s11 hold by 0.31 and 0.29 dB, and the yield row at
+ss_hot holds with no sample to spare (36 of 40), so the extracted netlist,
+which adds gate and RFIN capacitance (section 2.1 of the plan), will decide
+both.
 
 5 Sizing sweep
 ==============
@@ -489,7 +492,8 @@ chosen by its least margin on S21 and S11. Where no point meets every row,
 the point that misses the fewest rows is chosen, and among those the one
 whose worst shortfall is least, counted in 1 dB for S21, S11 and the
 sideband, 0.01 for mu, 0.1 mA for IDD and 5 mV for each margin. One point
-takes about 78 s on one core, and the sweep took 27 minutes on 8 workers.
+took about 78 s on one core on the split schematic of section 7, and the
+sweep of section 5.2 on the joined stack took under 3 minutes on 6 workers.
 
 The sweep does not vary CB, CC, RB, the VC filter resistor, the mirror ratio,
 the number of SRC bonds or the damping. The bypass arrays and resistors act
@@ -501,10 +505,12 @@ the stability study of section 2.
 5.2 Result
 ----------
 
-No point of the sweep meets every row. Stability, IDD (11.63 mA at most),
-the sideband (46.3 dBc at least) and the reference rows hold at every point.
-S11 and the two bias margins conflict through the finger count, as the
-following table shows for COUT of 31 um and the choke of 2.2 nH.
+The sweep was run on the schematic of section 7 with CIN of three units
+(section 5.3); it took under 3 minutes on 6 workers. Fourteen points meet
+every row, all at 320 fingers. Stability (mu 1.000001), IDD (11.63 mA at
+most) and the sideband (47.6 dBc at least) hold at every point. S11 and the
+two bias margins still conflict through the finger count, as the following
+table shows for COUT of 33 um and the choke of 2.5 nH.
 
 .. list-table::
    :header-rows: 1
@@ -518,37 +524,36 @@ following table shows for COUT of 31 um and the choke of 2.2 nH.
      - Sideband
    * - 192 fingers
      - 79
-     - 9.54
-     - -11.26
+     - 9.61
+     - -13.46
      - -53.2 mV
      - 65.4 mV
-     - 51.0 dBc
+     - 51.9 dBc
    * - 256 fingers
      - 79
-     - 10.01
-     - -9.39
+     - 10.09
+     - -11.64
      - 2.0 mV
-     - 57.6 mV
-     - 48.7 dBc
+     - 57.5 mV
+     - 49.9 dBc
    * - 320 fingers
      - 79
-     - 10.11
-     - -8.00
+     - 10.31
+     - -10.31
      - 51.8 mV
-     - 51.9 mV
-     - 47.2 dBc
+     - 51.8 mV
+     - 48.7 dBc
 
 At the same current, fewer fingers lower the gate capacitance on RFIN, which
 S11 needs, but they raise the current density of M1 and M2, so the VGS of M2
-and the VDSsat of M1 rise. The sum of the two margins is then about 104 mV at
-320 fingers, 60 mV at 256 and 12 mV at 192, against the 100 mV the two rows
-need, and no VC branch current places VC inside a window that is narrower
-than that. S11 passes -10 dB only below about 235 fingers, and the margins
-hold only above about 315.
+and the VDSsat of M1 rise. The sum of the two margins is about 104 mV at 320
+fingers, 60 mV at 256 and 12 mV at 192, against the 100 mV the two rows
+need, so only 320 fingers hold both.
 
-The chosen point, written into sizes.toml, is 320 fingers with M3 at 5, a
-board choke of 2.2 nH, a COUT unit of 31 um (1.45 pF) and 79 VC units. It
-misses only S11. Its neighbours are listed in the following table.
+The chosen point, written into sizes.toml, is the one with the largest least
+margin on S21 and S11: 320 fingers with M3 at 5, a board choke of 2.5 nH, a
+COUT unit of 33 um and 79 VC units. Its neighbours are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -561,100 +566,146 @@ misses only S11. Its neighbours are listed in the following table.
      - m1_margin
      - Sideband
    * - chosen
-     - 10.11
-     - -8.00
+     - 10.31
+     - -10.31
      - 11.52
      - 51.8 mV
-     - 51.9 mV
-     - 47.24 dBc
-   * - COUT 30 um
-     - 10.25
-     - -7.95
-     - 11.52
      - 51.8 mV
-     - 51.9 mV
-     - 47.09 dBc
+     - 48.67 dBc
    * - COUT 32 um
-     - 9.97
-     - -8.05
+     - 10.44
+     - -10.28
+     - 11.52
+     - 51.8 mV
+     - 51.8 mV
+     - 48.55 dBc
+   * - choke 2.2 nH
+     - 9.92
+     - -10.42
      - 11.52
      - 51.8 mV
      - 51.9 mV
-     - 47.38 dBc
-   * - choke 2.5 nH
-     - 10.19
-     - -7.91
+     - 49.06 dBc
+   * - choke 2.8 nH
+     - 10.51
+     - -10.22
      - 11.52
      - 51.8 mV
      - 51.8 mV
-     - 46.92 dBc
+     - 48.39 dBc
    * - 72 VC units
-     - 10.05
-     - -8.00
+     - 10.24
+     - -10.30
      - 11.51
      - 71.9 mV
-     - 38.4 mV
-     - 47.09 dBc
+     - 38.3 mV
+     - 48.47 dBc
    * - 86 VC units
-     - 10.15
-     - -8.00
+     - 10.36
+     - -10.32
      - 11.54
      - 33.3 mV
-     - 64.7 mV
-     - 47.32 dBc
+     - 64.6 mV
+     - 48.78 dBc
 
-mu_min is 1.000001 at 9.55 MHz at every point. At the chosen sizes the sparam
-bench finds S11 worst at ss_hot (-7.93 dB), 0.07 dB beyond ff_cold, where the
-sweep judges it.
+The sweep judges S11 at ff_cold; the sparam bench finds it worst at ss_hot
+(-10.29 dB), 0.02 dB beyond. The first sweep on the joined stack, with CIN
+of four units, chose the same stack and VC branch with a choke of 2.2 nH and
+COUT of 33 um and missed only S11, by 0.03 dB (-9.97 dB); the CSV of that
+run was replaced by this one.
 
 5.3 Input network
 -----------------
 
-The input network was tried at the finger counts where S11 is closest, by
-the trial files under ``benches/studies/input/`` run with the stability
-command of section 2.1 (``make input-study``) at the chosen sizes. The
-results are given in the following table.
+The input network was tried by the trial files under
+``benches/studies/input/``, run with the stability command of section 2.1
+(``make input-study``) on the joined stack, with the choke of 2.2 nH and
+CIN of four units under each trial's changes. The first four trials of the
+table ran over COUT of 31 um (the sizes before the first sweep on the
+joined stack), the rest over COUT of 33 um (that sweep's point) unless the
+trial sets it. The
+results, the greatest S11 and the least S21 over the three corners and
+every condition, are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Trial file
      - Change
-     - S11 ff_cold (dB)
-     - S21 ss_hot (dB)
+     - COUT
+     - S11 (dB)
+     - S21 (dB)
    * - cin_half_320
-     - CIN of 2 units, 320 fingers
-     - -9.56
-     - 9.01
+     - CIN of 2 units
+     - 31 um
+     - -11.28
+     - 9.29
    * - cin_half_256
      - CIN of 2 units, 256 fingers
-     - -10.77
-     - 9.00
+     - 31 um
+     - -12.51
+     - 9.06
    * - cin_three_256
      - CIN of 3 units, 256 fingers
-     - -9.87
-     - 9.66
+     - 31 um
+     - -11.77
+     - 9.62
    * - rt_60_256
      - RT of 60 ohm, 256 fingers
-     - -8.97
-     - 10.58
+     - 31 um
+     - -11.01
+     - 10.52
+   * - none
+     - the first sweep's point
+     - 33 um
+     - -9.97
+     - 10.24
+   * - cin_three_320
+     - CIN of 3 units
+     - 33 um
+     - -10.37
+     - 9.92
+   * - cin_three_cout_31_320
+     - CIN of 3 units, COUT 31 um
+     - 31 um
+     - -10.31
+     - 10.15
+   * - cin_three_rt_55_320
+     - CIN of 3 units, RT of 55 ohm
+     - 33 um
+     - -9.94
+     - 10.25
+   * - cin_three_rt_60_320
+     - CIN of 3 units, RT of 60 ohm
+     - 33 um
+     - -9.50
+     - 10.52
+   * - rt_55_320
+     - RT of 55 ohm
+     - 33 um
+     - -9.64
+     - 10.56
+   * - rt_60_320
+     - RT of 60 ohm
+     - 33 um
+     - -9.23
+     - 10.83
 
-A smaller CIN divides the gate drive and costs S21 dB for dB of S11, and a
-larger RT moves S11 the wrong way, as the review found. None of these reaches
-both rows, and 256 fingers also fail vc_margin.
+A smaller CIN buys S11 and costs S21, and a larger RT does the reverse.
+CIN of three units with the output network retuned (COUT 31 um) was the
+first trial to meet both rows, so sizes.toml takes CIN of three units and
+the sweep of section 5.2 was run again over it to retune the choke and COUT.
+The trials at 256 fingers fail vc_margin.
 
 5.4 State of row s11
 --------------------
 
-Three recorded attempts stand behind row s11: the ground, damping and choke
-trials of section 2 (-6.41 to -8.75 dB at 320 fingers), the sweep of
-section 5.2 (-7.83 to -11.29 dB, met only at 192 fingers), and the input
-trials of section 5.3. In this topology S11 can be met only with fewer or smaller fingers,
-which close the window of rows vc_margin and m1_margin. The row therefore
-stays unmet and listed in ``signoff/pending`` with its best figure at the
-chosen sizes, -7.93 dB. A way out that the sweep does not reach is a cascode
-whose M2 is wider than M1, which lowers the VGS of M2 without loading RFIN;
-the cascode stack primitive gives both devices the same fingers.
+Row s11 is met on the schematic at every corner, by 0.29 dB. On the split
+schematic of section 7 it missed by about 2 dB and was recorded as out of
+reach; that finding came from the schematic's diffusion areas, not from the
+topology. The plan's allowance of 0.3 pF of extracted capacitance on the
+gate and RFIN is not covered by the present margin, so the extracted
+netlist may miss the row again.
 
 5.5 Half-finger fault
 ---------------------
@@ -672,19 +723,19 @@ following table.
      - Half fingers
      - Loss
    * - tt
-     - 10.38 dB
-     - 5.92 dB
-     - 4.46 dB
+     - 10.51 dB
+     - 6.09 dB
+     - 4.42 dB
    * - ss_hot
-     - 10.11 dB
-     - 5.64 dB
-     - 4.47 dB
+     - 10.31 dB
+     - 5.79 dB
+     - 4.52 dB
    * - ff_cold
-     - 10.68 dB
-     - 6.15 dB
-     - 4.53 dB
+     - 10.73 dB
+     - 6.39 dB
+     - 4.34 dB
 
-The greatest S21 of the halved tile is 7.50 dB (ff_cold), below the 10 dB of
+The greatest S21 of the halved tile is 7.71 dB (ff_cold), below the 10 dB of
 row s21 at every condition, so the fault will be caught on the schematic.
 The loss is larger than the review's 3.8 dB, because the fault halves the
 current with the fingers. Its signoff entry comes with the layout.
@@ -692,38 +743,70 @@ current with the fingers. Its signoff entry comes with the layout.
 6 Model against a transient
 ===========================
 
-One transient of the tile at tt checks the model: a 2.4 GHz carrier of
--20 dBm available from a 50 ohm source at RFIN, 50 mV of ripple at 40 MHz on
-VDD, 64 points a carrier period, 50 ns of settling and a record of one
-ripple period (25 ns, 60 carrier periods), with a coherent FFT at RFLOAD.
-The ripple frequency is chosen for a short record: at 40 MHz the VC filter
-passes little of its slow start, and the gate of M1 (RB against CIN and the
-gate, about 25 ns) has two time constants to settle. Twice the settling
-time (``--settle 100e-9``) moved the transient sideband by 0.02 dB, to
-43.42 dBc. The run was ``taskset -c 7 python3 -m mbark.volterra.driver
---corner tt --transient --memoryless`` at the chosen sizes, and its figures
-are given in the following table.
+The model of the chosen tile is held to the ripple bench's transient by the
+volterra bench at three input levels, and the ripple bench's short form is
+compared with the full 1 MHz case by ``make ripple-full``; both are given in
+the supply-ripple model report, section 6. The run ``make driver-model`` at
+the chosen sizes gave, at tt, 1 MHz and -20 dBm, 48.56 dBc from the model
+(2.10 s on one core) and 48.72 dBc from the transient (51.2 s), a difference
+of 0.15 dB.
+
+7 Schematic form of the stack
+=============================
+
+The cascode generator draws every finger pair as S-G1-M-G2-D with the
+middle node as uncontacted diffusion, and shares each source and drain
+column between neighbours. Its own subcircuit, which the primitive's LVS
+reads, lists every pair as two single-finger devices with their own middle
+node; the kit then counts each device's source and drain as the end
+diffusions of an isolated device, so the 320 drain columns of the netlist
+hold about 1.8 times the drawn drain area. The driver's schematic writes the
+stack, the mirror M3 and the VC branch copy as two devices of N gates with
+one middle net (``cascode.merged_subcircuit``). Every pair is the same, so
+the middle nodes rest at one voltage and joining them changes no current
+(``test_joined_middle_nodes_change_no_current``); the kit then counts shared
+columns, as drawn, and the middle net's diffusion as contacted columns,
+more than the drawn strips.
+
+Both forms were run at the sizes of the earlier sizing (choke 2.2 nH, COUT
+31 um, CIN of four units) with the sparam and supply benches, and the
+results are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - model sideband at 40 MHz
-     - 44.75 dBc
-   * - transient sideband at 40 MHz, -20 dBm
-     - 43.44 dBc
-   * - difference
-     - 1.31 dB
-   * - model evaluation (extraction, AC runs, operators), one core
-     - 5.85 s
-   * - transient, one core
-     - 121.8 s
-   * - ratio
-     - 20.8
+     - Split pairs
+     - Joined stack
+   * - least S21, tt / ss_hot / ff_cold
+     - 10.38 / 10.11 / 10.68 dB
+     - 10.66 / 10.47 / 10.82 dB
+   * - greatest S11, tt / ss_hot / ff_cold
+     - -7.98 / -7.93 / -8.00 dB
+     - -10.02 / -9.97 / -9.94 dB
+   * - bias margins at 1.08 V
+     - equal to 1 uV
+     - equal to 1 uV
+   * - C2 of the compound device, tt
+     - -108 fF/V
+     - -85 fF/V
+   * - model sideband, tt, 1 MHz
+     - 47.35 dBc
+     - 48.76 dBc
+   * - transient of 15 ns, one core
+     - 13.3 s
+     - 0.73 s
 
-The difference lies inside the 3 dB of row volterra_agreement, which the
-volterra bench will judge at three input levels. The model's sideband at
-40 MHz is 2.6 dB below its value at 1 MHz (47.35 dBc), so 40 MHz is no
-short form of the 1 MHz case. A transient at 1 MHz would need a record of 1 us after the VC
-filter settles, about 40 times this one.
+The joined form runs 18 times faster, which the ripple bench needs to fit
+its 120 mismatch samples into CI. The mismatch differs: the kit draws one
+length and width deviation for a device, so the joined stack carries the
+whole device's deviation where the split pairs average 320 draws; the
+threshold and mobility terms scale with the total area in both. The
+driver's LVS against the layout will need the middle nets joined, either
+by the project's finger-merged extraction or by a strap in the layout; that
+is open with the layout.
+
+The stability arrangements of section 2 and the bias trials of section 3
+were run on the split form. The bias trials are operating points, which
+the table shows unchanged. The stability arrangements were not run again;
+mu at the chosen sizes is 1.000001 at every corner on the joined form.

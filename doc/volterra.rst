@@ -181,21 +181,22 @@ copy of ``operators.py``. A test applies it to a copy of the package and runs
 the gmo11-dominant polynomial case, which must then miss the transient by
 more than 0.5 dB, while the clean copy passes. On the reference stage the
 same omission (``--drop gmo11``) moves the prediction to 61.94 dBc and the
-error to 16.24 dB, far past the 3 dB of row volterra_reference. The signoff
-fault entry comes with the driver's volterra bench.
+error to 16.24 dB, far past the 3 dB of row volterra_reference. The fault
+entry of ``signoff/driver.toml`` runs the volterra bench on a patched copy
+(section 6.3).
 
 5 Driver model
 ==============
 
 ``mbark/volterra/driver.py`` applies the model to the driver's schematic
-(``make driver-model``). The compound device is one finger pair of the
-cascode stack (M1 under M2, with its own middle node) extracted by
-``extract.py`` at the tile's own bias and scaled by the finger count, because
-every pair of the stack is the same and the Taylor stencil of all 320 pairs
-at once does not converge at the extraction's tolerances. A test extracts a
-stack of four pairs whole and holds it within 2 % of one pair times four
-(``test_scaled_pair_against_a_whole_stack``). The gate of M2 is the second
-gate.
+(``make driver-model``). The schematic writes the cascode stack as M1 under
+M2, two devices of 320 gates with one middle net (sizing report, section
+7), and ``extract.py`` extracts that pair whole at the tile's own bias, with
+an absolute current tolerance of 1e-14 A instead of 1e-16 A, at which the
+gate branches of the wide devices failed to converge at some stencil
+points. Halving every step moved gmo11 by 0.5 % and gm1 by 0.01 %. The gate
+of M2 is the second gate. The volterra bench builds the same model from the
+netlist and header that signoff gives it.
 
 The network around the device comes from AC runs at the frequencies that
 the operators ask for (the ripple, the carrier and both sidebands): y_S from
@@ -212,9 +213,10 @@ transfers within 0.5 dB at 1 and 10 MHz
 5.1 Figures at the chosen sizes
 -------------------------------
 
-The runs were ``python3 -m mbark.volterra.driver --corner tt --transient
---memoryless`` and the same at ss_hot without ``--transient``, at IREF of
-150 uA and 1 MHz ripple. Their figures are given in the following table.
+The runs were ``make driver-model`` (``python3 -m mbark.volterra.driver
+--corner tt --transient --memoryless`` and the same at ss_hot without
+``--transient``), at IREF of 150 uA and 1 MHz ripple. Their figures are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -223,42 +225,267 @@ The runs were ``python3 -m mbark.volterra.driver --corner tt --transient
      - tt
      - ss_hot
    * - bias of the stack: vgs, vds, vcs
-     - 0.5947, 1.1904, 0.8326 V
-     - 0.6219, 1.0704, 0.8791 V
+     - 0.5947, 1.1893, 0.8326 V
+     - 0.6219, 1.0693, 0.8791 V
    * - gm1, gmo11, C2
-     - 101.7 mS, 3.63 mA/V2, -108 fF/V
-     - 95.3 mS, 3.70 mA/V2, -117 fF/V
+     - 101.7 mS, 3.63 mA/V2, -85.4 fF/V
+     - 95.3 mS, 3.70 mA/V2, -87.5 fF/V
    * - ripple on the gate of M1, of M2
-     - 0.0118, 0.0576 V/V
-     - 0.0130, 0.0545 V/V
+     - 0.0114, 0.0466 V/V
+     - 0.0126, 0.0446 V/V
    * - model sideband, 50 mV
-     - 47.35 dBc
-     - 47.24 dBc
+     - 48.56 dBc
+     - 48.67 dBc
    * - share of the drain path, the M1 gate path, the M2 gate path
-     - 0.62, 0.30, 0.25
-     - 0.64, 0.30, 0.22
+     - 0.57, 0.37, 0.24
+     - 0.58, 0.38, 0.23
    * - largest term shares
-     - C2 0.58, gm2 0.34, gmc11 0.25, gmo11 0.17, go2 0.09
-     - C2 0.59, gm2 0.34, gmc11 0.23, gmo11 0.18, go2 0.11
+     - C2 0.52, gm2 0.40, gmc11 0.25, gmo11 0.21, go2 0.11
+     - C2 0.51, gm2 0.42, gmc11 0.24, gmo11 0.23, go2 0.12
    * - memoryless form on the DC-coupled copy
-     - 53.61 dBc (a10 -7.889, a11 -0.6588 /V)
-     - 50.69 dBc (a10 -6.867, a11 -0.8023 /V)
+     - 53.81 dBc (a10 -6.990, a11 -0.5702 /V)
+     - 50.84 dBc (a10 -6.119, a11 -0.7026 /V)
    * - drain of the tile and of the copy, drain resistor
-     - 1.1906 V and 1.1906 V, 78.84 ohm
-     - 1.0707 V and 1.0706 V, 73.28 ohm
+     - 1.1895 V and 1.1895 V, 69.60 ohm
+     - 1.0696 V and 1.0695 V, 65.07 ohm
+   * - transient at 1 MHz, -20 dBm, and its time on one core
+     - 48.72 dBc, 51.2 s (model 2.10 s)
+     -
 
 Shares are magnitudes of phasors, so they do not add to one. In the cascode
-the compound gmo11 carries less than a fifth of A11, as the plan expects,
-and the output charge (C2), the gate's own curvature (gm2) and the cross
-term of the two gates (gmc11) carry more. Both bias paths together weigh
-about as much as the drain path. The drain resistor of the DC-coupled copy
-is the real part of the drain's load at 2.4 GHz with the stack's own output
+the compound gmo11 carries about a fifth of A11, as the plan expects, and
+the output charge (C2), the gate's own curvature (gm2) and the cross term of
+the two gates (gmc11) carry more. Both bias paths together weigh about as
+much as the drain path. The drain resistor of the DC-coupled copy is the
+real part of the drain's load at 2.4 GHz with the stack's own output
 capacitance, which the choke resonates.
 
-5.2 Against a transient
------------------------
+6 Ripple bench and the model against it
+=======================================
 
-One transient of the driver at tt, with the model's figure at the same
-ripple and the time of each on one core, is recorded in the sizing report,
-section 6. The volterra bench will hold the model to the transient at three
-input levels.
+6.1 Bench
+---------
+
+``benches/ripple.sp`` drives RFIN with a 2.4 GHz tone of -20 dBm available
+from 50 ohm and puts 50 mV of ripple on the board VDD, which feeds the
+choke, the tile and the testbench reference; RFLOAD is loaded by 50 ohm.
+``benches/ripple.py`` reads the run (``mbark/ripple.py``): ngspice steps at
+most 1/64 of a carrier period, the record is interpolated onto a grid of 64
+points a carrier period over one ripple period after the settling time, and
+the FFT is coherent, with the carrier on its own bin and the sidebands one
+bin either side. It prints sideband_dbc (the larger sideband, below the
+carrier), sideband_dbm, psrr_dbv (sideband_dbc plus the ripple in dBV) and
+sideband_pass against row sideband of the locked limits file. A ripple that
+does not divide the carrier, a simulator step longer than the grid's, a run
+that does not cover the record, a missing or garbled raw file or log line
+are refused (``tests/test_ripple.py``).
+
+The VC filter has a time constant of about 0.5 us, which at 64 points a
+carrier period would cost microseconds of settling. The bench therefore
+starts the ripple at the phase at which the filter capacitor already holds
+its steady ripple: from AC runs of VDD to VCG at DC and at the ripple
+(gain H0, and |H| at angle theta), the phase phi solves
+tan(phi) = |H| sin(theta) / (H0 - |H| cos(theta)), so that the operating
+point at the first instant equals the steady state there. The faster bias
+poles settle in the 150 ns of settle_s. On the stand-in cells of
+``tests/cases/ripple`` (a B-source stage with a 0.55 us filter on its
+cascode gate), at 1 MHz ripple, the following figures were measured by
+``pytest tests/test_ripple.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Sideband
+   * - phase start, 150 ns settling, 64 points
+     - 54.40 dBc
+   * - step halved (128 points)
+     - 54.46 dBc
+   * - settling doubled (300 ns)
+     - 54.43 dBc
+   * - settled for 4 us (seven filter time constants)
+     - 54.53 dBc
+   * - ripple started at phase 0, 150 ns settling
+     - 53.34 dBc
+
+The same on the driver at tt, at the 80 MHz form of section 6.2, moved the
+sideband by 0.006 dB with the step halved and by 0.005 dB with the settling
+doubled.
+
+6.2 Short form
+--------------
+
+The CI short form needs a ripple that divides 2.4 GHz and gives a short
+record, where the model of the final bias network predicts a sideband
+within 0.5 dB of its 1 MHz value, and ``make ripple-full`` must confirm it
+by transient within 1 dB at tt and ss_hot. The model's sideband against the
+ripple frequency at the chosen sizes (runs of ``mbark.volterra.driver.model``
+at each frequency) is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 1 MHz
+     - 48.57 dBc
+     - 48.67 dBc
+     - 48.55 dBc
+   * - 1.2 MHz
+     - 47.97 dBc
+     - 48.07 dBc
+     - 47.98 dBc
+   * - 10 MHz
+     - 40.35 dBc
+     - 41.36 dBc
+     - 39.84 dBc
+   * - 40 MHz
+     - 43.84 dBc
+     - 45.09 dBc
+     - 42.65 dBc
+   * - 80 MHz
+     - 47.04 dBc
+     - 48.00 dBc
+     - 46.00 dBc
+   * - 109.09 MHz
+     - 48.22 dBc
+     - 49.00 dBc
+     - 47.39 dBc
+   * - 114.29 MHz
+     - 48.38 dBc
+     - 49.13 dBc
+     - 47.59 dBc
+   * - 120 MHz
+     - 48.55 dBc
+     - 49.26 dBc
+     - 47.78 dBc
+
+Between 1.2 and about 100 MHz the M1 gate path, through RB against CIN and
+the testbench reference's output capacitance, lifts the sideband by up to
+8 dB; above it the gate path falls again. The attempts, each with its
+``make ripple-full`` run, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model against 1 MHz, tt / ss_hot
+     - Transient against 1 MHz, tt / ss_hot
+     - State
+   * - 80 MHz, chosen on the earlier sizes (choke 2.2 nH, COUT 31 um, CIN 4 units)
+     - -0.39 / +0.33 dB there; -1.53 / -0.67 dB at the chosen sizes
+     - -0.86 / +0.21 dB there
+     - refused at the chosen sizes
+   * - 109.09 MHz (2.4 GHz / 22)
+     - -0.34 / +0.33 dB
+     - -1.07 / -0.09 dB
+     - refused, tt beyond 1 dB
+   * - 114.29 MHz (2.4 GHz / 21)
+     - -0.18 / +0.46 dB
+     - -0.91 / +0.04 dB
+     - chosen
+   * - 120 MHz (2.4 GHz / 20)
+     - -0.02 / +0.60 dB
+     - -0.77 / +0.16 dB
+     - refused, ss_hot model beyond 0.5 dB
+
+The bench runs at 114.29 MHz (21 carrier periods, a record of 8.75 ns).
+``make ripple-full`` printed, on this revision: tt, short 47.81 dBc, full
+48.72 dBc, difference -0.91 dB; ss_hot, short 48.52 dBc, full 48.49 dBc,
+difference +0.04 dB; both met within 1 dB, the tt case by 0.09 dB only. At
+ff_cold the short form reads 46.88 dBc against 48.60 dBc at 1 MHz (one run
+each of the bench at ff_cold), 1.72 dB low, on the side of the row; the
+model reads 0.97 dB low there. One run of the short form takes 9.6 s on one
+core, and of the full case about 55 s.
+
+6.3 Volterra bench
+------------------
+
+The command bench ``volterra`` (``mbark/volterra/bench.py``) models the
+driver from signoff's netlist and header, runs the ripple bench's short
+form at -30, -25 and -20 dBm, and runs the reference stage of section 3 at
+the same levels. ``signoff sim signoff/driver.toml volterra --corner tt
+--schematic`` printed the following on this revision, in 33.7 s on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage, input
+     - Model
+     - Transient
+     - Error
+   * - driver, -30 dBm
+     - 48.384 dBc
+     - 47.927 dBc
+     - 0.458 dB
+   * - driver, -25 dBm
+     - 48.384 dBc
+     - 47.900 dBc
+     - 0.484 dB
+   * - driver, -20 dBm
+     - 48.384 dBc
+     - 47.807 dBc
+     - 0.578 dB
+   * - reference, -30 dBm
+     - 45.619 dBc
+     - 45.697 dBc
+     - 0.078 dB
+   * - reference, -25 dBm
+     - 45.619 dBc
+     - 45.694 dBc
+     - 0.075 dB
+   * - reference, -20 dBm
+     - 45.619 dBc
+     - 45.710 dBc
+     - 0.091 dB
+
+error_db is 0.578 dB (row volterra_agreement, at most 3 dB), slope_db_per_db
+is 1.012 (row sideband_slope, 0.7 to 1.3) and reference_error_db is 0.091 dB
+(row volterra_reference, at most 3 dB). The fault entry of
+``signoff/driver.toml`` plants ``tests/faults/gmo11_dropped.patch`` in a copy
+and reruns the bench; ``signoff run`` reported it caught, with
+reference_error_db of 16.24 dB.
+
+6.4 Cascode gate held ideal
+---------------------------
+
+``make vc-ideal-study`` (``benches/studies/vc_ideal.py``) runs the model and
+the ripple bench at tt on the tile as built and with VCG held at its
+operating point (0.8328 V) by an ideal source, a study edit that is not in
+the tile. Its figures on this revision are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile, ripple
+     - Model
+     - Transient
+     - Difference
+     - M2 gate path share
+   * - as built, 1 MHz
+     - 48.565 dBc
+     - 48.717 dBc
+     - -0.153 dB
+     - 0.243
+   * - as built, 114.29 MHz
+     - 48.384 dBc
+     - 47.807 dBc
+     - +0.578 dB
+     - 0.265
+   * - VCG held, 1 MHz
+     - 49.516 dBc
+     - 48.887 dBc
+     - +0.629 dB
+     - 0.000
+   * - VCG held, 114.29 MHz
+     - 49.150 dBc
+     - 48.395 dBc
+     - +0.755 dB
+     - 0.001
+
+The model tracks both within 1 dB, as finding 2.6 of the design review asks.
+Holding VCG raises the transient sideband by only 0.17 dB at 1 MHz while the
+model moves by 0.95 dB, so the model weighs the M2 gate path somewhat more
+than the transient shows.

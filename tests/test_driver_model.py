@@ -62,22 +62,20 @@ def test_frequencies_of_one_ripple():
 # Compound device
 # ---------------------------------------------------------------------------
 
-def test_stack_device_is_one_pair_times_the_fingers(tile):
-    device, count = driver.stack_device(tile)
-    assert count == tile.sizes["stack"]["fingers"]
+def test_stack_device_is_the_tile_stack(tile):
+    device = driver.stack_device(tile)
+    fingers = tile.sizes["stack"]["fingers"]
     assert device.ports == ("d", "g", "c", "s", "b")
-    assert device.netlist.count("sg13_lv_nmos") == 2
+    assert device.netlist.count(f"sg13_lv_nmos w={2 * fingers:g}u l=0.13u ng={fingers}") == 2
 
 
-def test_stack_device_refuses_unequal_pairs(tmp_path):
-    sizes = copy.deepcopy(netlist.load())
-    sizes["stack"]["fingers"] = 4
-    sizes["stack"]["current_ma"] = 0.15
-    odd = driver.Tile(sizes, "tt", folder=tmp_path)
-    text = odd.driver.read_text().replace("XU3 D G2 M3 B sg13_lv_nmos w=2u",
-                                          "XU3 D G2 M3 B sg13_lv_nmos w=3u", 1)
-    assert "w=3u" in text
-    odd.driver.write_text(text)
+def test_stack_device_refuses_unequal_devices(tmp_path, tile):
+    odd = copy.copy(tile)
+    odd.driver = tmp_path / "driver.spice"
+    text = tile.driver.read_text()
+    assert text.count("XU1 D G2 M B sg13_lv_nmos w=640u") == 1
+    odd.driver.write_text(text.replace("XU1 D G2 M B sg13_lv_nmos w=640u",
+                                       "XU1 D G2 M B sg13_lv_nmos w=660u"))
     with pytest.raises(driver.ModelError, match="differ"):
         driver.stack_device(odd)
 
@@ -90,16 +88,21 @@ def test_stack_device_refuses_a_netlist_without_the_stack(tmp_path, tile):
         driver.stack_device(bare)
 
 
-def test_scaled_pair_against_a_whole_stack(tile):
-    # second simulation: four pairs extracted at once against one pair times four
+def test_joined_middle_nodes_change_no_current(tile):
+    # second simulation: four pairs with their own middle nodes against the
+    # merged form; the currents agree, the merged form has the shared
+    # diffusion columns and so less output charge
     bias = {"vgs": 0.6, "vds": 1.19, "vsb": 0.0, "vcs": 0.83}
-    pair, _ = driver.stack_device(tile)
-    _, text = cascode.generate("four_pairs", 2.0, 0.13, 4, 0.15)
-    whole = extract.Device("four_pairs", text, ("d", "g", "c", "s", "b"), pair.header)
-    single = driver.scaled(extract.extract(pair, bias), 4).named()
-    stack = extract.extract(whole, bias).named()
-    for name in ("gm1", "go1", "gmo11", "go2", "gm2", "gc1", "gmc11", "C1"):
-        assert single[name] == pytest.approx(stack[name], rel=0.02), name
+    header = driver.stack_device(tile).header
+    split = cascode.subcircuit("four_pairs", 2.0, 0.13, 4)
+    merged = cascode.merged_subcircuit("four_merged", 2.0, 0.13, 4)
+    apart = extract.extract(extract.Device("four_pairs", split, ("d", "g", "c", "s", "b"),
+                                           header), bias).named()
+    joined = extract.extract(extract.Device("four_merged", merged, ("d", "g", "c", "s", "b"),
+                                            header), bias).named()
+    for name in ("gm1", "go1", "gmo11", "go2", "gm2", "gc1", "gmc11"):
+        assert joined[name] == pytest.approx(apart[name], rel=0.02), name
+    assert joined["C1"] < apart["C1"]
 
 
 # ---------------------------------------------------------------------------
@@ -197,10 +200,18 @@ def test_unknown_corner_and_end_are_refused(tmp_path):
         driver.Tile(netlist.load(), "tt", ls_end=2, folder=tmp_path)
 
 
-@pytest.mark.parametrize("changes", [{"ripple": 7e6}, {"settle": 50.01e-9}])
-def test_transient_sideband_refuses_a_record_that_is_not_coherent(tile, changes):
-    with pytest.raises(driver.ModelError):
-        driver.transient_sideband(tile, **changes)
+@pytest.mark.parametrize("settings", [{"ripple_hz": 7e6}, {"periods": 1.5}])
+def test_transient_sideband_refuses_a_record_that_is_not_coherent(tile, settings):
+    with pytest.raises(driver.record.RippleError):
+        driver.transient_sideband(tile, settings=settings)
+
+
+def test_given_header_needs_a_given_netlist(tmp_path, tile):
+    with pytest.raises(driver.ModelError, match="given"):
+        driver.Tile(netlist.load(), "tt", folder=tmp_path, header=tile.models())
+    with pytest.raises(driver.ModelError, match="no netlist"):
+        driver.Tile(netlist.load(), "tt", folder=tmp_path, header=tile.models(),
+                    netlist=tmp_path / "none.spice")
 
 
 def test_paths_add_up_to_the_whole(found):

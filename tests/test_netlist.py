@@ -62,20 +62,20 @@ def instances(circuit):
         found[name] = {"model": parameters.pop("Value"),
                        "nodes": circuit.get_component_nodes(name),
                        **{key: float(value) * 1e6 for key, value in parameters.items()
-                          if key in ("w", "l")}}
+                          if key in ("w", "l")},
+                       "ng": int(parameters.get("ng", 1))}
     return found
 
 
 def pairs(editor, table):
-    """Lower and upper gate pairs of a cascode block, with one unit's w and l."""
+    """Gate count of a cascode block, XL1 under XU1 on one middle net, and a finger's w, l."""
     units = instances(editor.get_subcircuit_named(BLOCK[table].cell))
-    lower = [name for name in units if name.startswith("XL")]
-    upper = [name for name in units if name.startswith("XU")]
-    assert len(lower) + len(upper) == len(units)
-    assert len(lower) == len(upper)
-    assert {unit["model"] for unit in units.values()} == {"sg13_lv_nmos"}
-    assert len({(unit["w"], unit["l"]) for unit in units.values()}) == 1
-    return len(lower), (units[lower[0]]["w"], units[lower[0]]["l"])
+    assert set(units) == {"XL1", "XU1"}
+    lower, upper = units["XL1"], units["XU1"]
+    assert lower["nodes"][0] == upper["nodes"][2] == "M"
+    assert {lower["model"], upper["model"]} == {"sg13_lv_nmos"}
+    assert (lower["w"], lower["l"], lower["ng"]) == (upper["w"], upper["l"], upper["ng"])
+    return lower["ng"], (lower["w"] / lower["ng"], lower["l"])
 
 
 def rewritten(folder, table, key=None, value=None):

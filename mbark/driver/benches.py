@@ -4,12 +4,15 @@
 
 import pathlib
 
-from mbark import ngspice, rf
+import re
+
+from mbark import ngspice, rf, ripple as record
 from mbark.driver import netlist, package, source_name
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SPARAM = ROOT / "benches" / "sparam.sp"
 SUPPLY = ROOT / "benches" / "supply.sp"
+RIPPLE = ROOT / "benches" / "ripple.sp"
 REFERENCE = ROOT / "benches" / "reference.spice"
 
 
@@ -56,3 +59,43 @@ def supply(corner, folder, includes, title="supply bench"):
                                    f"{corner.temperature:g} C", corner, includes),
                 ["idd_ma"], folder=folder)
     return ngspice.every_value((folder / "run.log").read_text())
+
+
+def ripple_body(settings=None):
+    """The ripple bench's text with some of its .csparam settings changed."""
+    text = RIPPLE.read_text()
+    for name, value in (settings or {}).items():
+        line = re.compile(rf"^\.csparam {re.escape(name)}=\S+$", re.M)
+        text, count = line.subn(f".csparam {name}={value:.12g}", text)
+        if count != 1:
+            raise ValueError(f"the ripple bench sets {name} {count} times, not once")
+    return text
+
+
+def ripple_setting(name):
+    """One .csparam value of the ripple bench as written."""
+    found = re.findall(rf"^\.csparam {re.escape(name)}=(\S+)$", RIPPLE.read_text(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"the ripple bench sets {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+def ripple_deck(header, title="ripple bench", settings=None):
+    """The ripple bench under header lines, with changed settings."""
+    lines = ripple_body(settings).splitlines()
+    return "\n".join([f"* {title}", *header, *lines[1:]]) + "\n"
+
+
+def run_ripple(header, folder, title="ripple bench", settings=None):
+    """The ripple bench under header lines: its amplitudes, as ripple.py reads them."""
+    folder = pathlib.Path(folder)
+    for stale in ("ripple.raw", "run.log"):
+        (folder / stale).unlink(missing_ok=True)
+    ngspice.run(ripple_deck(header, title, settings), folder=folder)
+    return record.measure(record.read(folder))
+
+
+def ripple(corner, folder, includes, title="ripple bench", settings=None):
+    """The ripple bench at corner with includes."""
+    header = [*corner.header(), *(f".include {path}" for path in includes)]
+    return run_ripple(header, folder, f"{title} at {corner.name}", settings)

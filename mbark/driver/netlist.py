@@ -86,13 +86,19 @@ def generate(block, sizes):
     stack = _table(sizes, "stack", ("width", "length", "fingers", "current_ma", "middle"),
                    ("middle",))
     name = block.table
-    if name == "stack":
-        return cascode.generate(block.cell, **stack)
-    if name in ("mirror", "vc_copy"):
-        table = _table(sizes, name, ("fingers", "current_ma"), ("current_ma",))
-        return cascode.generate(block.cell, stack["width"], stack["length"],
-                                table["fingers"], table.get("current_ma", 0.0),
-                                stack.get("middle"))
+    if name in ("stack", "mirror", "vc_copy"):
+        # the schematic joins the pairs' middle nodes (cascode.merged_subcircuit)
+        if name == "stack":
+            cell, _ = cascode.generate(block.cell, **stack)
+            fingers = stack["fingers"]
+        else:
+            table = _table(sizes, name, ("fingers", "current_ma"), ("current_ma",))
+            fingers = table["fingers"]
+            cell, _ = cascode.generate(block.cell, stack["width"], stack["length"],
+                                       fingers, table.get("current_ma", 0.0),
+                                       stack.get("middle"))
+        return cell, cascode.merged_subcircuit(block.cell, stack["width"], stack["length"],
+                                               fingers)
     if name == "vc_pmos":
         table = _table(sizes, name, ("width", "length", "unit_fingers", "reference_units",
                                      "output_units", "current_ma"))

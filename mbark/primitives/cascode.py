@@ -52,6 +52,24 @@ def subcircuit(name, width, length, fingers):
     return "\n".join(lines) + "\n"
 
 
+def merged_subcircuit(name, width, length, fingers):
+    """The stack as two devices of fingers gates with one middle net.
+
+    Every finger pair of the drawn stack is the same, so the pairs' middle
+    nodes rest at one voltage and joining them changes no current. The kit
+    then counts the shared source and drain columns of a multi-finger
+    device, as the stack draws them, instead of an isolated device's end
+    diffusions at every finger.
+    """
+    width, length = arguments.finger(width, length)
+    fingers = arguments.count(fingers, "fingers")
+    total = f"w={width * fingers:.6g}u l={length:.4g}u ng={fingers}"
+    return "\n".join([f".subckt {name} D G1 G2 S B",
+                      f"XL1 M G1 S B sg13_lv_nmos {total}",
+                      f"XU1 D G2 M B sg13_lv_nmos {total}",
+                      f".ends {name}"]) + "\n"
+
+
 def draw(cell, width, length, fingers, current_ma, middle):
     contacted = 2 * RULE["Cnt.f"] + RULE["Cnt.a"]
     pitch = contacted + 2 * length + middle

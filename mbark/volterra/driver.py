@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from mbark import ngspice
+from mbark import ngspice, ripple as record
 from mbark.driver import benches, netlist
 from mbark.driver.corners import CORNERS, Corner
 from mbark.volterra import extract, memoryless, operators
@@ -39,7 +39,10 @@ class ModelError(ValueError):
 class Tile:
     """The driver's schematic and package include at one corner and IREF.
 
-    corner is a corner's name, or a Corner for a point between corners.
+    corner is a corner's name, or a Corner for a point between corners. A
+    given header (models, temperature, supply and the bench parts, as
+    signoff writes it) and netlist replace the corner's lines and the
+    netlist written from sizes.
     """
     sizes: dict
     corner: object
@@ -47,6 +50,8 @@ class Tile:
     ls_end: int = 0
     lg_end: int = 0
     folder: pathlib.Path = ROOT / "build" / "model"
+    header: list = None      # lines of a given header
+    netlist: pathlib.Path = None
 
     def __post_init__(self):
         if isinstance(self.corner, Corner):
@@ -57,12 +62,26 @@ class Tile:
             raise ModelError(f"no corner {self.corner!r}")
         if self.ls_end not in (0, 1) or self.lg_end not in (0, 1):
             raise ModelError("ls_end and lg_end are 0 or 1")
+        if (self.header is None) != (self.netlist is None):
+            raise ModelError("a given header needs a given netlist, and the reverse")
         self.folder = pathlib.Path(self.folder).resolve()
-        self.files = benches.write_tile(self.sizes, self.folder)
-        self.package, _, self.driver = self.files
+        if self.netlist is None:
+            self.package, _, self.driver = benches.write_tile(self.sizes, self.folder)
+        else:
+            self.driver = pathlib.Path(self.netlist).resolve()
+            if not self.driver.is_file():
+                raise ModelError(f"no netlist {self.driver}")
 
-    def includes(self):
-        return [f".include {path}" for path in self.files]
+    def models(self):
+        """Models, temperature, supply and the bench parts, without the tile."""
+        if self.header is not None:
+            return list(self.header)
+        return [*self.spec.header(), f".include {self.package}",
+                f".include {benches.REFERENCE}"]
+
+    def lines(self):
+        """The header of a deck of the tile."""
+        return [*self.models(), f".include {self.driver}"]
 
     def circuit(self):
         """The supply bench's circuit at this IREF, without its control section."""
@@ -78,7 +97,7 @@ class Tile:
                 "reset"]
 
     def deck(self, title, control):
-        return "\n".join([f"* {title}", *self.spec.header(), *self.includes(),
+        return "\n".join([f"* {title}", *self.lines(),
                           *self.circuit(), ".control", "set numdgt=12", *self.ends(),
                           *control, ".endc", ".end", ""])
 
@@ -102,41 +121,29 @@ def bias_point(tile):
 
 
 def stack_device(tile):
-    """One finger pair of the tile's stack as a compound device, and the pair count.
+    """The tile's stack (M1 under M2, one middle net) as a compound device.
 
-    Every pair of the stack is the same XL (M1) under XU (M2) with its own
-    middle node, so the stack's current and charge are the pair's times the
-    count. The pair is extracted alone, because the Taylor stencil of all
-    pairs at once fails to converge at the extraction's tolerances.
+    The schematic writes the stack as two devices of the same width, length
+    and gate count, so the device is extracted whole as the tile holds it.
     """
     text = tile.driver.read_text()
     match = re.search(r"^\.subckt driver_stack D G1 G2 S B$(.*?)^\.ends driver_stack$",
                       text, re.M | re.S)
     if not match:
         raise ModelError(f"{tile.driver} holds no driver_stack D G1 G2 S B")
-    pairs = re.findall(r"^XL(\d+) M(\d+) G1 S B (.+)\nXU(\d+) D G2 M(\d+) B (.+)$",
-                       match.group(1), re.M)
     lines = [line for line in match.group(1).splitlines() if line.strip()]
-    if not pairs or len(lines) != 2 * len(pairs):
-        raise ModelError("the stack is not a list of XL under XU finger pairs")
-    devices = {(lower, upper) for *_, lower, _, _, upper in pairs}
-    if len(devices) != 1:
-        raise ModelError(f"the stack's finger pairs differ: {sorted(devices)}")
-    lower, upper = devices.pop()
-    cell = "\n".join([".subckt driver_pair D G1 G2 S B", f"XL1 M1 G1 S B {lower}",
-                      f"XU1 D G2 M1 B {upper}", ".ends driver_pair"])
-    device = extract.Device("driver_pair", cell, ("d", "g", "c", "s", "b"),
-                            "\n".join(tile.spec.header()) + "\n")
-    return device, len(pairs)
-
-
-def scaled(coefficients, count):
-    """Coefficients of count identical devices in parallel."""
-    return extract.Coefficients(
-        coefficients.bias, coefficients.current * count,
-        {name: value * count for name, value in coefficients.gradient.items()},
-        {name: value * count for name, value in coefficients.hessian.items()},
-        coefficients.c1 * count, coefficients.c2 * count, coefficients.steps)
+    found = re.fullmatch(r"XL1 M G1 S B (sg13_lv_nmos .+)\nXU1 D G2 M B (sg13_lv_nmos .+)",
+                         "\n".join(lines))
+    if not found:
+        raise ModelError("the stack is not XL1 under XU1 with one middle net M")
+    if found.group(1) != found.group(2):
+        raise ModelError(f"the stack's devices differ: {found.group(1)!r}, {found.group(2)!r}")
+    cell = "\n".join([".subckt model_stack D G1 G2 S B", f"XL1 M G1 S B {found.group(1)}",
+                      f"XU1 D G2 M B {found.group(2)}", ".ends model_stack"])
+    # at 1e-16 A the gate branches of the whole stack fail to converge at
+    # some stencil points; the drain currents are resolved to reltol either way
+    return extract.Device("model_stack", cell, ("d", "g", "c", "s", "b"),
+                          "\n".join(tile.models()) + "\n", abstol=1e-14)
 
 
 # ---------------------------------------------------------------------------
@@ -209,14 +216,9 @@ def passive_network(tile, points):
     raises at its node. The tile's VSS is taken as ground here, as the
     operators take the bulk.
     """
-    text = tile.driver.read_text()
-    cells = "\n".join(re.search(rf"^\.subckt {name} .*?^\.ends {name}$", text,
-                                re.M | re.S).group(0)
-                      for name in ("driver_cout", "driver_snubber_r", "driver_snubber_c"))
     def deck(title, circuit):
         def lines(analysis):
-            return "\n".join([f"* {title}", *tile.spec.header(),
-                              f".include {tile.package}", cells, *circuit,
+            return "\n".join([f"* {title}", *tile.lines(), *circuit,
                               ".control", "set numdgt=12", *tile.ends(), *analysis,
                               ".endc", ".end", ""])
         return lines
@@ -285,9 +287,8 @@ class Model:
 def model(tile, ripple=1e6, drop=()):
     """The driver's compound device and operators at the tile's own bias."""
     bias = bias_point(tile)
-    device, count = stack_device(tile)
     point = {name: bias[name] for name in ("vgs", "vds", "vsb", "vcs")}
-    coefficients = scaled(extract.extract(device, point), count)
+    coefficients = extract.extract(stack_device(tile), point)
     points = frequencies(ripple)
     network = passive_network(tile, points)
     gate, cascode = ripple_transfers(tile, points)
@@ -351,7 +352,7 @@ def memoryless_dbc(found, amplitude=RIPPLE, compensate=True):
     vdd = tile.spec.vdd
     lift = rest["r_drain"] - vdd + rest["r_current"] * drain_ohm if compensate else 0.0
     lines = copy_circuit(tile, drain_ohm, lift, rest["r_gate"])
-    header = "\n".join([*tile.spec.header(), *tile.includes()])
+    header = "\n".join(tile.lines())
     copy, _ = ngspice.run("\n".join(["* DC-coupled copy", header, *lines, ".control",
                                      "set numdgt=12", *tile.ends(), "op",
                                      "let c_drain = v(rfout)", "print c_drain", ".endc",
@@ -419,50 +420,22 @@ def transient_transfers(tile, frequency, periods=1, points=TRANSFER_POINTS):
 # Transient sideband of the tile
 # ---------------------------------------------------------------------------
 
-SHORT_RIPPLE = 40e6          # Hz, 60 carrier periods, so a record of 25 ns
-SETTLE = 50e-9               # s, the gate and VB bias poles settle, the VC filter passes little
-POINTS = 64                  # samples a carrier period
+def transient_sideband(tile, dbm=-20.0, settings=None, folder=None):
+    """Amplitudes and figures of the ripple bench on the tile at dbm of input.
 
-
-def transient_sideband(tile, ripple=SHORT_RIPPLE, dbm=-20.0, amplitude=RIPPLE,
-                       settle=SETTLE, points=POINTS):
-    """Carrier and larger sideband at RFLOAD from a transient and a coherent FFT.
-
-    The RF source of 50 ohm at RFIN gives dbm of available power. The record
-    holds one ripple period, a whole number of carrier periods.
+    settings change the bench's .csparam lines, as for the full 1 MHz case;
+    the record is the bench's own, checked by mbark.ripple.
     """
-    step = 1.0 / (CARRIER * points)
-    record = 1.0 / ripple
-    for name, span in (("record", record), ("settling time", settle)):
-        if abs(span / step - round(span / step)) > 1e-6:
-            raise ModelError(f"the {name} is not a whole number of steps")
-    if abs(CARRIER / ripple - round(CARRIER / ripple)) > 1e-9:
-        raise ModelError("the ripple does not divide the carrier")
-    source = 2 * math.sqrt(2 * 50 * 10 ** (dbm / 10) / 1000)
-    lines = []
-    for line in tile.circuit():
-        if line.startswith("RP1 "):
-            line = f"RP1 rf p1 50\nVRF rf 0 dc 0 sin(0 {source:.9g} {CARRIER:.12g})"
-        lines.append(line)
-    stop = settle + record
-    control = [*tile.ends(),
-               f"alter @vdd[sin] = [ {tile.spec.vdd:g} {amplitude:g} {ripple:.12g} ]",
-               f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
-               "linearize v(p2)", "wrdata record.txt v(p2)"]
-    deck = "\n".join([f"* transient sideband at {tile.spec.name}", *tile.spec.header(),
-                      *tile.includes(), *lines, ".control", "set numdgt=12", *control,
-                      ".endc", ".end", ""])
-    _, files = ngspice.run(deck, (), None, ("record.txt",))
-    data = np.loadtxt(files["record.txt"].splitlines())
-    start = int(round(settle / step))
-    count = int(round(record / step))
-    if len(data) < start + count:
-        raise ModelError(f"the record holds {len(data)} samples, not {start + count}")
-    spectrum = np.fft.rfft(data[start:start + count, 1]) * 2 / count
-    carrier = int(round(CARRIER * record))
-    upper, lower = abs(spectrum[carrier + 1]), abs(spectrum[carrier - 1])
-    return {"carrier": abs(spectrum[carrier]), "upper": upper, "lower": lower,
-            "sideband_dbc": 20 * math.log10(abs(spectrum[carrier]) / max(upper, lower))}
+    folder = folder or tile.folder / "ripple"
+    amplitudes = benches.run_ripple(tile.lines(), folder,
+                                    f"ripple bench on the model's tile at {tile.spec.name}",
+                                    dict(settings or {}, rf_dbm=dbm))
+    return dict(amplitudes, **record.figures(amplitudes))
+
+
+def short_ripple():
+    """The ripple frequency of the bench's short form, from its .csparam line."""
+    return benches.ripple_setting("ripple_hz")
 
 
 # ---------------------------------------------------------------------------
@@ -477,9 +450,9 @@ def main(argv=None):
     parser.add_argument("--ripple", type=float, default=1e6)
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "model")
     parser.add_argument("--transient", action="store_true",
-                        help="also the transient sideband at the short ripple, timed")
-    parser.add_argument("--settle", type=float, default=SETTLE,
-                        help="settling time of the transient, s")
+                        help="also the ripple bench's transient at the same ripple, timed")
+    parser.add_argument("--settle", type=float, default=None,
+                        help="settling time of the transient, s (default the bench's)")
     parser.add_argument("--memoryless", action="store_true",
                         help="also the memoryless form on the DC-coupled copy")
     options = parser.parse_args(argv)
@@ -498,18 +471,16 @@ def main(argv=None):
     print(f"gate_transfer = {abs(found.stage.network.gate_ripple(omega)):.5f}")
     print(f"cascode_transfer = {abs(found.stage.network.cascode_ripple(omega)):.5f}")
     if options.transient:
+        settings = {"ripple_hz": options.ripple}
+        if options.settle is not None:
+            settings["settle_s"] = options.settle
         start = time.perf_counter()
-        short = model(found.tile, SHORT_RIPPLE)
-        model_seconds = time.perf_counter() - start
-        start = time.perf_counter()
-        measured = transient_sideband(found.tile, settle=options.settle)
+        measured = transient_sideband(found.tile, settings=settings)
         transient_seconds = time.perf_counter() - start
-        print(f"model at {SHORT_RIPPLE:g} Hz: {short.sideband_dbc():.3f} dBc in "
-              f"{model_seconds:.2f} s")
-        print(f"transient at {SHORT_RIPPLE:g} Hz, -20 dBm: {measured['sideband_dbc']:.3f} dBc "
-              f"in {transient_seconds:.1f} s")
-        print(f"difference_db = {short.sideband_dbc() - measured['sideband_dbc']:.3f}")
-        print(f"time_ratio = {transient_seconds / model_seconds:.1f}")
+        print(f"transient at {options.ripple:g} Hz, -20 dBm: "
+              f"{measured['sideband_dbc']:.3f} dBc in {transient_seconds:.1f} s")
+        print(f"difference_db = {found.sideband_dbc() - measured['sideband_dbc']:.3f}")
+        print(f"time_ratio = {transient_seconds / seconds:.1f}")
     if options.memoryless:
         copy = memoryless_dbc(found)
         print(f"memoryless: drain {copy['tile_drain']:.4f} V, copy {copy['copy_drain']:.4f} V, "

@@ -26,6 +26,7 @@ class Device:
     netlist: str
     ports: tuple = ("d", "g", "s", "b")   # the subcircuit's port order by role
     header: str = ".lib cornerMOSlv.lib mos_tt\n"
+    abstol: float = 1e-16                 # A; a wide device's gate branches need more
 
     @property
     def variables(self):
@@ -118,7 +119,7 @@ def deck(device, stencil, capacitance_points, frequency):
     nodes = " ".join(device.ports)
     first = _terminals(device, stencil[0][1])
     lines = [f"* extraction of {device.name}", device.header.rstrip(), device.netlist.rstrip(),
-             ".options reltol=1e-7 abstol=1e-16 vntol=1e-10",
+             f".options reltol=1e-7 abstol={device.abstol:g} vntol=1e-10",
              "VB b 0 0",
              f"VS s 0 {first['s']}",
              f"VG g 0 {first['g']}",

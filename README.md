@@ -20,8 +20,9 @@ match, compression and current rows over corners and mismatch, and keep the
 Volterra model of supply rejection sizes the driver. The driver's schematic,
 its bias branches, the package model and the testbench reference are built,
 its sizes are written by a sweep against the model and the benches, and the
-sparam and supply benches measure it at every corner through `signoff run`. The design documents are in `doc/`, and the open items are
-listed in `signoff/pending`.
+sparam, supply, ripple and volterra benches measure it at every corner
+through `signoff run`. The design documents are in `doc/`, and the open
+items are listed in `signoff/pending`.
 
 ## 1 Set-up
 
@@ -67,7 +68,7 @@ run. The configurations are given in the following table.
 | Configuration              | Contents                                   |
 |----------------------------|--------------------------------------------|
 | `signoff/primitives.toml`  | primitive cells, the kit PCell comparison, the ring and array checks |
-| `signoff/driver.toml`      | the driver tile (schematic until its layout exists), sparam and supply benches, every locked row |
+| `signoff/driver.toml`      | the driver tile (schematic until its layout exists), sparam, supply, ripple and volterra benches, the gmo11 fault, every locked row |
 
 The limits and corners are copies of the locked files, made with
 `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares
@@ -89,18 +90,26 @@ times are given in the following table.
 The 2-core run was limited with `taskset -c 0,1`.
 
 Almost all of the sign-off time is the driver's spec check, run on the
-schematic. Its runs are given in the following table, each timed alone on
-one core at tt.
+schematic, whose stack is written as two devices with one middle net
+(sizing report, section 7). Its runs are given in the following table, each
+timed alone on one core at tt on this revision.
 
-| Bench  | Runs in CI                                   | One run | Run time on one core |
-|--------|----------------------------------------------|---------|----------------------|
-| sparam | 3 corners, and 40 mismatch samples at 1.08 V at each corner (row s21_yield) | op and two AC sweeps of 191 points at each of 8 conditions | 17.0 s |
-| supply | 3 corners at -40 C and 85 C, at their own supply and at 1.08 V | op at 2 IREF ends | 4.0 s |
+| Bench    | Runs in CI                                   | One run | Run time on one core |
+|----------|----------------------------------------------|---------|----------------------|
+| sparam   | 3 corners, and 40 mismatch samples at 1.08 V at each corner (row s21_yield) | op and two AC sweeps of 191 points at each of 8 conditions | 0.6 s |
+| supply   | 3 corners at -40 C and 85 C, at their own supply and at 1.08 V | op at 2 IREF ends | 0.2 s |
+| ripple   | 3 corners, and 40 mismatch samples at 1.08 V at each corner (row sideband_yield) | two AC points, 159 ns transient at 64 points a carrier period | 9.6 s |
+| volterra | tt, and once more under the gmo11 fault      | model, 3 driver and 3 reference-stage transients | 33.7 s |
 
-The 123 sparam runs come to about 35 core-minutes and the 12 supply runs to
-under a core-minute. The one-core times are from the run decks that
-`signoff run signoff/driver.toml` left in `build/signoff/driver/spec/`, rerun
-with `ngspice -b` under `taskset -c 3`.
+The 123 ripple runs come to about 20 core-minutes; the other benches to
+about 2. The lever used is the ripple bench's short form (114.29 MHz, a
+record of 8.75 ns after 150 ns of settling, supply-ripple model report,
+section 6.2). The sparam and supply times are from `benches.sparam` and
+`benches.supply` at tt under `taskset -c 7`, the ripple time from one run of
+the bench at tt under `taskset -c 7`, and the volterra time from
+`signoff sim signoff/driver.toml volterra --corner tt --schematic` under
+`taskset -c 6`. The full 1 MHz ripple case (`make ripple-full`) took about
+55 s a run with four runs sharing the cores.
 
 The driver's benches will run on extracted netlists, where Magic gives every
 finger of the cascode stack its own device. The measured cost of that is
@@ -130,6 +139,8 @@ following make targets.
 | `make input-study`     | sparam bench on the input network trials of the sizing report |
 | `make sizing`          | the sizing sweep; writes `doc/sizing_sweep.csv` and `mbark/driver/sizes.toml` |
 | `make driver-model`    | Volterra model of the driver at tt and ss_hot, against a transient at tt |
+| `make ripple-full`     | ripple bench at 1 MHz against its short form at tt and ss_hot, within 1 dB |
+| `make vc-ideal-study`  | model and ripple bench with the cascode gate held ideal and as built |
 
 ## 6 Repository
 
