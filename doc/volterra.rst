@@ -308,9 +308,9 @@ cascode gate), at 1 MHz ripple, the following figures were measured by
    * - ripple started at phase 0, 150 ns settling
      - 53.34 dBc
 
-The same on the driver at tt, at the 80 MHz form of section 6.2, moved the
-sideband by 0.006 dB with the step halved and by 0.005 dB with the settling
-doubled.
+On the driver at tt and the chosen sizes, at the short form of section 6.2
+(47.81 dBc), the step halved moved the sideband by 0.05 dB (47.86 dBc) and
+the settling doubled by 0.02 dB (47.82 dBc), one run each.
 
 6.2 Short form
 --------------

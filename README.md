@@ -81,11 +81,11 @@ times are given in the following table.
 
 | Step     | 8 cores | 2 cores | Run                                      |
 |----------|---------|---------|------------------------------------------|
-| install  | 26 s    | 33 s    | `.ci/run` on a clean clone of 9a4cdd6    |
-| test     | 90 s    | 107 s   | same runs                                |
-| build    | 6 s     | 8 s     | same runs                                |
-| signoff  | 403 s   | 1261 s  | same runs, both configurations           |
-| total    | 525 s   | 1409 s  | same runs                                |
+| install  | 29 s    | 25 s    | `.ci/run` on a clean clone of 7eaa7ea    |
+| test     | 89 s    | 84 s    | same runs                                |
+| build    | 6 s     | 6 s     | same runs                                |
+| signoff  | 223 s   | 607 s   | same runs, both configurations           |
+| total    | 347 s   | 722 s   | same runs                                |
 
 The 2-core run was limited with `taskset -c 0,1`.
 
