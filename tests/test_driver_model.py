@@ -206,6 +206,13 @@ def test_transient_sideband_refuses_a_record_that_is_not_coherent(tile, settings
         driver.transient_sideband(tile, settings=settings)
 
 
+@pytest.mark.parametrize("change", [{"ls_end": 1}, {"lg_end": 1}, {"iref": 135e-6}])
+def test_transient_sideband_refuses_a_tile_the_bench_does_not_run(tmp_path, change):
+    other = driver.Tile(netlist.load(), "tt", folder=tmp_path, **change)
+    with pytest.raises(driver.ModelError, match="ripple bench runs at"):
+        driver.transient_sideband(other)
+
+
 def test_given_header_needs_a_given_netlist(tmp_path, tile):
     with pytest.raises(driver.ModelError, match="given"):
         driver.Tile(netlist.load(), "tt", folder=tmp_path, header=tile.models())

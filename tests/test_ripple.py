@@ -195,14 +195,14 @@ def test_phase_start_against_a_settled_record(tmp_path, standin_base):
 def test_record_without_the_phase_start_is_off(tmp_path, standin_base, monkeypatch):
     # the same deck with the ripple started at phase 0 misses the settled
     # record by over 1 dB at 150 ns, so the test above can fail
-    deck = benches.ripple_deck
+    body = benches.ripple_body
 
     def phase_zero(*args, **keys):
-        text = deck(*args, **keys)
+        text = body(*args, **keys)
         assert text.count("0 0 $&phase ]") == 1
         return text.replace("0 0 $&phase ]", "0 0 0 ]")
 
-    monkeypatch.setattr(benches, "ripple_deck", phase_zero)
+    monkeypatch.setattr(benches, "ripple_body", phase_zero)
     assert abs(standin(tmp_path) - standin(tmp_path / "settled", settle_s=4e-6)) > 0.5
 
 

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import pathlib
-
 import re
 
 from mbark import ngspice, rf, ripple as record
@@ -16,11 +15,19 @@ RIPPLE = ROOT / "benches" / "ripple.sp"
 REFERENCE = ROOT / "benches" / "reference.spice"
 
 
+def compose(text, title, header):
+    """A bench's text with its title line replaced and header lines after it."""
+    return "\n".join([f"* {title}", *header, *text.splitlines()[1:]]) + "\n"
+
+
+def corner_header(corner, includes):
+    """Library, temperature and supply lines of corner, then the includes."""
+    return [*corner.header(), *(f".include {path}" for path in includes)]
+
+
 def bench_deck(bench, title, corner, includes):
     """A bench deck with its title line replaced, set up at corner with includes."""
-    lines = pathlib.Path(bench).read_text().splitlines()
-    return "\n".join([f"* {title}", *corner.header(), *(f".include {path}" for path in includes),
-                      *lines[1:]]) + "\n"
+    return compose(pathlib.Path(bench).read_text(), title, corner_header(corner, includes))
 
 
 def write_tile(sizes, folder, source=netlist.SIZES, edits=()):
@@ -61,12 +68,15 @@ def supply(corner, folder, includes, title="supply bench"):
     return ngspice.every_value((folder / "run.log").read_text())
 
 
+def _csparam(name):
+    return re.compile(rf"^\.csparam {re.escape(name)}=(\S+)$", re.M)
+
+
 def ripple_body(settings=None):
     """The ripple bench's text with some of its .csparam settings changed."""
     text = RIPPLE.read_text()
     for name, value in (settings or {}).items():
-        line = re.compile(rf"^\.csparam {re.escape(name)}=\S+$", re.M)
-        text, count = line.subn(f".csparam {name}={value:.12g}", text)
+        text, count = _csparam(name).subn(f".csparam {name}={value:.12g}", text)
         if count != 1:
             raise ValueError(f"the ripple bench sets {name} {count} times, not once")
     return text
@@ -74,16 +84,18 @@ def ripple_body(settings=None):
 
 def ripple_setting(name):
     """One .csparam value of the ripple bench as written."""
-    found = re.findall(rf"^\.csparam {re.escape(name)}=(\S+)$", RIPPLE.read_text(), re.M)
+    found = _csparam(name).findall(RIPPLE.read_text())
     if len(found) != 1:
         raise ValueError(f"the ripple bench sets {name} {len(found)} times, not once")
     return float(found[0])
 
 
-def ripple_deck(header, title="ripple bench", settings=None):
-    """The ripple bench under header lines, with changed settings."""
-    lines = ripple_body(settings).splitlines()
-    return "\n".join([f"* {title}", *header, *lines[1:]]) + "\n"
+def ripple_iref():
+    """The IREF of the ripple bench's .param line, in A."""
+    found = re.findall(r"^\.param iref=(\d+(?:\.\d+)?)u$", RIPPLE.read_text(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"the ripple bench sets iref {len(found)} times, not once")
+    return float(found[0]) * 1e-6
 
 
 def run_ripple(header, folder, title="ripple bench", settings=None):
@@ -91,11 +103,11 @@ def run_ripple(header, folder, title="ripple bench", settings=None):
     folder = pathlib.Path(folder)
     for stale in ("ripple.raw", "run.log"):
         (folder / stale).unlink(missing_ok=True)
-    ngspice.run(ripple_deck(header, title, settings), folder=folder)
+    ngspice.run(compose(ripple_body(settings), title, header), folder=folder)
     return record.measure(record.read(folder))
 
 
 def ripple(corner, folder, includes, title="ripple bench", settings=None):
     """The ripple bench at corner with includes."""
-    header = [*corner.header(), *(f".include {path}" for path in includes)]
-    return run_ripple(header, folder, f"{title} at {corner.name}", settings)
+    return run_ripple(corner_header(corner, includes), folder, f"{title} at {corner.name}",
+                      settings)

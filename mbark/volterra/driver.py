@@ -426,6 +426,10 @@ def transient_sideband(tile, dbm=-20.0, settings=None, folder=None):
     settings change the bench's .csparam lines, as for the full 1 MHz case;
     the record is the bench's own, checked by mbark.ripple.
     """
+    iref = benches.ripple_iref()
+    if tile.ls_end or tile.lg_end or abs(tile.iref - iref) > 1e-12:
+        raise ModelError(f"the ripple bench runs at LS and LG ends 0 and IREF {iref:g} A, "
+                         f"not this tile's")
     folder = folder or tile.folder / "ripple"
     amplitudes = benches.run_ripple(tile.lines(), folder,
                                     f"ripple bench on the model's tile at {tile.spec.name}",
