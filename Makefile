@@ -15,7 +15,7 @@ CONFIGS := signoff/primitives.toml signoff/driver.toml
 
 .PHONY: all install build test signoff pending mirror-mismatch cascode-tran \
         volterra-reference stability-study bias-study sizing driver-model \
-        input-study ripple-full vc-ideal-study clean
+        input-study ripple-full vc-ideal-study compression-study clean
 
 all: build
 
@@ -106,6 +106,9 @@ ripple-full: install
 
 vc-ideal-study: install
 	$(PY) benches/studies/vc_ideal.py
+
+compression-study: build
+	$(PY) benches/studies/compression.py --jobs 4
 
 clean:
 	rm -rf build spec

@@ -391,8 +391,8 @@ IREF, IDD moves by 4 % over corner, temperature and supply.
 
 With the sizes written by the sweep of section 5 and the input network of
 section 5.3, ``signoff run signoff/driver.toml`` measures the rows of the
-sparam, supply, ripple and volterra benches on the schematic at every
-corner. The schematic writes the stack as two devices with one middle net
+sparam, supply, ripple, p1db, imd3 and volterra benches on the schematic at
+every corner. The schematic writes the stack as two devices with one middle net
 (section 7). The least margin of each row and where it falls are given in
 the following table.
 
@@ -449,6 +449,31 @@ the following table.
      - 0.90
      - ss_hot, 1.08 V, 40 samples
      - met, on the limit
+   * - op1db
+     - at least 0 dBm
+     - 4.62 dBm
+     - ff_cold at 1.08 V
+     - met
+   * - op1db_yield
+     - at least 0.9
+     - 1 (least sample 2.49 dBm)
+     - ff_cold, 1.08 V, 40 samples
+     - met
+   * - vds_0dbm
+     - at most 1.5 V
+     - 1.433 V
+     - ff_cold, M2 drain to source
+     - met
+   * - iip3 (stretch)
+     - at least 0 dBm
+     - 4.99 dBm
+     - ss_hot
+     - met
+   * - vds_p1db (stretch)
+     - at most 1.5 V
+     - 1.787 V
+     - ff_cold (1.586 V at tt)
+     - missed
 
 The sideband and model rows are given in the supply-ripple model report,
 section 6. Rows s21 and s11 hold by 0.31 and 0.29 dB, and the yield row at
@@ -810,3 +835,183 @@ The stability arrangements of section 2 and the bias trials of section 3
 were run on the split form. The bias trials are operating points, which
 the table shows unchanged. The stability arrangements were not run again;
 mu at the chosen sizes is 1.000001 at every corner on the joined form.
+
+8 Compression, intermodulation and device voltage
+=================================================
+
+The p1db and imd3 benches run the driver's schematic with the package
+model and the testbench reference, like the ripple bench. Their figures, the
+accuracy of their records and the device voltage at ff_cold are given here.
+
+8.1 Benches
+-----------
+
+``benches/p1db.sp`` drives one 2.4 GHz tone at 13 levels of available input
+power: -30 dBm for the small-signal gain and 1 dB steps from -13 to -2 dBm.
+Each level is a transient from its own operating point, recorded over 6
+carrier periods after 5 ns. ``mbark/p1db.py`` takes the fundamental of the
+source's EMF and of RFLOAD from a coherent FFT, places the 1 dB compression
+point between the first level whose gain has fallen 1 dB or more and the
+level before, and refuses a sweep that never compresses or a bracket wider
+than 1.1 dB. ``mbark/stress.py`` finds every transistor inside the tile's
+instance in the run's cells and takes the largest \|Vds\| or \|Vgd\| over each
+record; vds_0dbm_v is interpolated where the output first reaches 0 dBm,
+vds_p1db_v at the compression point, and pin_1v5_dbm, where the largest
+voltage first reaches 1.5 V, is printed only where two levels bracket it.
+
+``benches/imd3.sp`` drives two tones of -20 dBm each at 2.399 and 2.400 GHz
+and records 1 us after 1 us of settling. ``mbark/imd3.py`` takes both tones
+and both third-order products from one coherent FFT and gives every figure
+from the worse side.
+
+8.2 Accuracy of the records
+---------------------------
+
+``make compression-study`` (``benches/studies/compression.py``) runs both
+benches' decks with one setting changed at a time. Its run on the sizes of
+section 5 gave the moves in the following table, against the benches as
+written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - op1db, tt / ff_cold
+     - vds_0dbm, tt / ff_cold
+     - iip3, tt
+   * - settling doubled
+     - +0.014 / +0.017 dB
+     - +0.1 / +0.2 mV
+     - +0.003 dB
+   * - settling twentyfold (100 ns)
+     - +0.079 / +0.095 dB
+     - -0.2 / -0.4 mV
+     - not run
+   * - step halved
+     - +0.028 / +0.029 dB
+     - 0.0 / -0.1 mV
+     - -0.011 dB
+   * - record doubled
+     - +0.004 / +0.005 dB
+     - +0.1 / +0.2 mV
+     - not run
+   * - levels every 0.25 dB
+     - +0.006 / +0.007 dB
+     - -0.4 / -0.6 mV
+     - not run
+   * - reltol 1e-4 (p1db)
+     - -0.001 / +0.004 dB
+     - -0.4 / -0.5 mV
+     - the bench's own
+   * - default reltol 1e-3 (imd3)
+     - the bench's own
+     - the bench's own
+     - -0.454 dB
+
+The short record reads op1db about 0.1 dB below a record after 100 ns,
+on the side of the row; the gate bias still moves slowly under a large
+tone. The small-signal gain of the p1db bench agrees with an AC run of the
+same deck at 2.4 GHz within 0.003 dB at tt (11.458 against 11.459 dB) and at
+ff_cold (11.702 against 11.698 dB), a second simulation of the figure.
+
+The imd3 bench needs reltol of 1e-4. At ngspice's default of 1e-3 each
+step's unconverged residual pumped charge into the VCG net, whose 0.5 us
+filter holds it: under one -20 dBm tone VCG climbed 2.3 mV in 1 us at 64
+points a period and 12.4 mV at 128, and 0.15 mV at reltol 1e-4 with 128
+points; with no tone it stayed within 0.05 mV. At the default tolerance
+the products moved by up to 1.6 dB when the step was halved, and the two
+sides differed by 0.5 dB; at 1e-4 the step halved moves iip3 by 0.011 dB
+and the sides agree within 0.01 dB. Across -25, -20 and -15 dBm the lower
+and upper products rise 3.08 and 3.06 dB a dB, so -20 dBm lies in the
+third-order region. The ripple bench was run once at tt and ff_cold with
+reltol 1e-4 against its default: the sideband moved by +0.01 and +0.02 dB,
+so it keeps the default. These runs were not repeated on other corners.
+
+8.3 Figures at every corner
+---------------------------
+
+``signoff sim signoff/driver.toml p1db --schematic`` and the same for imd3
+gave the figures in the following table, each at the corner's own supply
+unless 1.08 V is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain
+     - IP1dB
+     - OP1dB
+     - vds at 0 dBm
+     - vds at P1dB
+     - input at 1.5 V
+     - IIP3
+   * - tt
+     - 11.46 dB
+     - -4.95 dBm
+     - 5.51 dBm
+     - 1.277 V
+     - 1.586 V
+     - -6.45 dBm
+     - 5.21 dBm
+   * - tt, 1.08 V
+     - 11.40 dB
+     - -5.56 dBm
+     - 4.84 dBm
+     - 1.164 V
+     - 1.420 V
+     - -4.02 dBm
+     - not run
+   * - ss_hot
+     - 11.22 dB
+     - -5.15 dBm
+     - 5.07 dBm
+     - 1.123 V
+     - 1.382 V
+     - -2.64 dBm
+     - 4.99 dBm
+   * - ff_cold
+     - 11.70 dB
+     - -4.93 dBm
+     - 5.77 dBm
+     - 1.433 V
+     - 1.787 V
+     - -9.96 dBm
+     - 5.11 dBm
+   * - ff_cold, 1.08 V
+     - 11.60 dB
+     - -5.97 dBm
+     - 4.62 dBm
+     - 1.206 V
+     - 1.463 V
+     - -5.29 dBm
+     - not run
+
+The transient gain lies about 0.9 dB above row s21's worst value, because
+the sparam bench judges the ends of the IREF tolerance and of LS, and these
+benches run at the nominal IREF and package. Over 40 mismatch samples at
+1.08 V, OP1dB ranged from 2.87 to 5.79 dBm at tt, 3.21 to 5.88 dBm at ss_hot
+and 2.49 to 5.63 dBm at ff_cold; every sample met row op1db.
+
+8.4 Device voltage at ff_cold
+-----------------------------
+
+In the five corner runs of section 8.3 every level names the
+drain-to-source voltage of the cascode device M2 (xdut.xm12.xu1) as the
+largest, except the -30 dBm level at ss_hot, where the VC diode's 0.88 V
+leads. At ff_cold, 1.32 V, M2 carries 1.433 V while the tile delivers
+0 dBm, 67 mV inside row vds_0dbm; at the corner's own compression point it
+carries 1.787 V, so the stretch row vds_p1db is missed there and at tt
+(1.586 V). Every device stays within 1.5 V up to -9.96 dBm of input at
+ff_cold, -6.45 dBm at tt and -2.64 dBm at ss_hot, which is the input limit
+the datasheet will state.
+
+A hand check of the load, as review finding 2.3 asks: COUT of 33 by 33 um
+at the kit's 1.5 fF/um2 and 40 aF/um of edge is 1.64 pF, whose reactance
+against the 50 ohm load gives Q = 0.81 at 2.4 GHz and Rp = 50 (1 + Q^2) =
+83 ohm. 0 dBm into Rp needs 0.41 V of peak swing, so the drain peaks near
+1.73 V at 1.32 V, against the plan's 1.72 V at 80 ohm (plan, section 2.3);
+the bench's 1.433 V across M2 then leaves about 0.30 V on the middle node
+at that instant, inferred from the two figures, not read from the record.
+The pad capacitance and the choke were left out of the hand figure.
+Extraction will move the margin of 67 mV, and the row is measured again on
+the extracted netlist.

@@ -10,24 +10,20 @@
 
 import math
 import pathlib
-import re
 from dataclasses import dataclass
 
 import numpy as np
-from spicelib import RawRead
+
+from mbark import coherent
+from mbark.coherent import whole
 
 Z0 = 50.0                     # ohm, the RFLOAD port
 TRACES = ("v(p2)", "v(vdd)")
 SETTINGS = ("record_carrier_hz", "record_ripple_hz", "record_settle_s", "record_periods",
             "record_points")
-GRID = 1e-3                   # allowed excess of a simulator step, in grid steps
-RATIO = 1e-9                  # allowed slip of a whole number of periods
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class RippleError(ValueError):
-    """A record or a log that cannot be judged."""
+# the ripple record's refusals are those of every coherent record
+RippleError = coherent.RecordError
 
 
 @dataclass
@@ -46,14 +42,6 @@ class Record:
 # Coherence
 # ---------------------------------------------------------------------------
 
-def whole(value, name):
-    """value as an integer; refused unless within RATIO of one."""
-    count = round(value)
-    if count < 1 or abs(value - count) > RATIO * max(1.0, abs(value)):
-        raise RippleError(f"{name} is {value:.12g}, not a whole number")
-    return int(count)
-
-
 def grid(record):
     """Step and sample count of the coherent record.
 
@@ -66,27 +54,10 @@ def grid(record):
 
 
 def resample(record):
-    """The output and the supply on the coherent grid after the settling time.
-
-    ngspice places its own time points, so the record is interpolated
-    linearly onto the grid, as ngspice's linearize does. No simulator step
-    may be longer than the grid's, and the run must cover the record.
-    """
-    time = np.asarray(record.time, dtype=float)
-    if time.ndim != 1 or len(time) < 3:
-        raise RippleError("the record has fewer than three time points")
-    steps = np.diff(time)
+    """The output and the supply on the coherent grid after the settling time."""
     step, count = grid(record)
-    if np.any(steps <= 0):
-        raise RippleError("the time points do not rise")
-    if np.max(steps) > step * (1 + GRID):
-        raise RippleError(f"a simulator step of {np.max(steps):.4g} s exceeds the record's "
-                          f"{step:.4g} s")
-    points = record.settle + step * np.arange(count)
-    if time[0] > 0 or time[-1] < points[-1] - GRID * step:
-        raise RippleError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, not the "
-                          f"record to {points[-1]:.4g} s")
-    return (np.interp(points, time, record.output), np.interp(points, time, record.supply))
+    return coherent.on_grid(record.time, (record.output, record.supply), record.settle,
+                            step, count)
 
 
 # ---------------------------------------------------------------------------
@@ -95,15 +66,11 @@ def resample(record):
 
 def tones(values, count, carrier_bin, offset_bin):
     """Amplitudes (peak) of the carrier and of the upper and lower sidebands."""
-    values = np.asarray(values, dtype=float)
-    if len(values) != count:
-        raise RippleError(f"{len(values)} samples, not {count}")
-    if not 0 < offset_bin < carrier_bin or carrier_bin + offset_bin > count // 2:
+    if not 0 < offset_bin < carrier_bin:
         raise RippleError("the tones do not fall below the Nyquist bin")
-    spectrum = np.fft.rfft(values) * 2 / count
-    return {"carrier": abs(spectrum[carrier_bin]),
-            "upper": abs(spectrum[carrier_bin + offset_bin]),
-            "lower": abs(spectrum[carrier_bin - offset_bin])}
+    carrier, upper, lower = coherent.amplitudes(
+        values, count, (carrier_bin, carrier_bin + offset_bin, carrier_bin - offset_bin))
+    return {"carrier": carrier, "upper": upper, "lower": lower}
 
 
 def larger(amplitudes):
@@ -119,7 +86,7 @@ def measure(record):
     carrier_bin = whole(record.carrier * record.periods / record.ripple,
                         "carrier periods in the record")
     found = tones(output, count, carrier_bin, record.periods)
-    found["ripple"] = abs(np.fft.rfft(supply)[record.periods]) * 2 / count
+    found["ripple"] = coherent.amplitudes(supply, count, (record.periods,))[0]
     return found
 
 
@@ -144,9 +111,7 @@ def figures(amplitudes, limit_dbc=None):
     return found
 
 
-def printed(value):
-    """value as the bench prints it, so that sideband_pass judges what is read."""
-    return float(f"{value:.6f}")
+printed = coherent.printed
 
 
 # ---------------------------------------------------------------------------
@@ -155,23 +120,7 @@ def printed(value):
 
 def settings(log):
     """The record's settings as the deck printed them; each must appear once."""
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in SETTINGS:
-            if match.group(1) in found:
-                raise RippleError(f"{match.group(1)} is printed twice")
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RippleError(f"unreadable setting {line.strip()!r}") from None
-    missing = [name for name in SETTINGS if name not in found]
-    if missing:
-        raise RippleError(f"the log prints no {', '.join(missing)}")
-    for name, value in found.items():
-        if not math.isfinite(value) or value < 0:
-            raise RippleError(f"{name} = {value!r}")
-    return found
+    return coherent.settings(log, SETTINGS)
 
 
 def read(folder):
@@ -182,21 +131,7 @@ def read(folder):
         if not path.is_file():
             raise RippleError(f"no {path}")
     values = settings(log.read_text(errors="replace"))
-    try:
-        data = RawRead(raw, verbose=False, dialect="ngspice")
-        names = [name.lower() for name in data.get_trace_names()]
-        missing = [name for name in ("time",) + TRACES if name not in names]
-        if data.get_nr_plots() != 1 or missing:
-            raise RippleError(f"{raw} does not hold one record of {', '.join(TRACES)}")
-        waves = {name: np.real(np.asarray(data.get_trace(name).get_wave()))
-                 for name in ("time",) + TRACES}
-    except RippleError:
-        raise
-    except Exception as error:
-        raise RippleError(f"unreadable raw file {raw}: {error}") from None
-    for name, wave in waves.items():
-        if not np.all(np.isfinite(wave)):
-            raise RippleError(f"{name} holds a value that is not finite")
+    waves = coherent.read_raw(raw, TRACES)
     return Record(waves["time"], waves["v(p2)"], waves["v(vdd)"],
                   values["record_carrier_hz"], values["record_ripple_hz"],
                   values["record_settle_s"],

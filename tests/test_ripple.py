@@ -5,8 +5,6 @@
 import math
 import pathlib
 import shutil
-import subprocess
-import sys
 import types
 
 import numpy as np
@@ -155,10 +153,8 @@ def test_garbled_raw_file_refused(tmp_path):
         ripple.read(tmp_path)
 
 
-def test_post_script_fails_without_a_run(tmp_path):
-    script = ROOT / "benches" / "ripple.py"
-    result = subprocess.run([sys.executable, str(script), "--dir", str(tmp_path)],
-                            capture_output=True, text=True)
+def test_post_script_fails_without_a_run(tmp_path, post):
+    result = post("ripple", tmp_path)
     assert result.returncode == 1 and "ripple:" in result.stderr
 
 

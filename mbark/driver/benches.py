@@ -4,14 +4,17 @@
 
 import pathlib
 import re
+import shutil
 
-from mbark import ngspice, rf, ripple as record
+from mbark import imd3 as intermodulation, ngspice, p1db as compression, rf, ripple as record
 from mbark.driver import netlist, package, source_name
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SPARAM = ROOT / "benches" / "sparam.sp"
 SUPPLY = ROOT / "benches" / "supply.sp"
 RIPPLE = ROOT / "benches" / "ripple.sp"
+P1DB = ROOT / "benches" / "p1db.sp"
+IMD3 = ROOT / "benches" / "imd3.sp"
 REFERENCE = ROOT / "benches" / "reference.spice"
 
 
@@ -72,22 +75,32 @@ def _csparam(name):
     return re.compile(rf"^\.csparam {re.escape(name)}=(\S+)$", re.M)
 
 
-def ripple_body(settings=None):
-    """The ripple bench's text with some of its .csparam settings changed."""
-    text = RIPPLE.read_text()
+def body(bench, settings=None):
+    """A bench's text with some of its .csparam settings changed."""
+    text = pathlib.Path(bench).read_text()
     for name, value in (settings or {}).items():
         text, count = _csparam(name).subn(f".csparam {name}={value:.12g}", text)
         if count != 1:
-            raise ValueError(f"the ripple bench sets {name} {count} times, not once")
+            raise ValueError(f"{pathlib.Path(bench).name} sets {name} {count} times, not once")
     return text
+
+
+def setting(bench, name):
+    """One .csparam value of a bench as written."""
+    found = _csparam(name).findall(pathlib.Path(bench).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{pathlib.Path(bench).name} sets {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+def ripple_body(settings=None):
+    """The ripple bench's text with some of its .csparam settings changed."""
+    return body(RIPPLE, settings)
 
 
 def ripple_setting(name):
     """One .csparam value of the ripple bench as written."""
-    found = _csparam(name).findall(RIPPLE.read_text())
-    if len(found) != 1:
-        raise ValueError(f"the ripple bench sets {name} {len(found)} times, not once")
-    return float(found[0])
+    return setting(RIPPLE, name)
 
 
 def ripple_iref():
@@ -111,3 +124,62 @@ def ripple(corner, folder, includes, title="ripple bench", settings=None):
     """The ripple bench at corner with includes."""
     return run_ripple(corner_header(corner, includes), folder, f"{title} at {corner.name}",
                       settings)
+
+
+LEVELS = re.compile(r"^set levels = \(.*\)$", re.M)
+
+
+def p1db_body(settings=None, levels=None):
+    """The p1db bench's text with settings and, where given, its list of levels changed."""
+    text = body(P1DB, settings)
+    if levels is not None:
+        line = "set levels = ( " + " ".join(f"{level:g}" for level in levels) + " )"
+        text, count = LEVELS.subn(line, text)
+        if count != 1:
+            raise ValueError(f"the p1db bench sets its levels {count} times, not once")
+    return text
+
+
+def run_p1db(header, cells, folder, title="p1db bench", settings=None, levels=None):
+    """The p1db bench under header lines with cells copied in as the run's cells.
+
+    The folder then holds what signoff's run folder holds (run.sp, run.log,
+    cells.spice and the raw files), and the levels are read as p1db.py
+    reads them.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in [*folder.glob("p1db_*.raw"), folder / "run.log"]:
+        stale.unlink(missing_ok=True)
+    shutil.copy(cells, folder / "cells.spice")
+    ngspice.run(compose(p1db_body(settings, levels), title, [*header, ".include cells.spice"]),
+                folder=folder)
+    return compression.read(folder)
+
+
+def p1db(corner, folder, includes, title="p1db bench", settings=None, levels=None):
+    """The p1db bench at corner; the last of includes is the tile's netlist."""
+    *parts, cells = includes
+    return run_p1db(corner_header(corner, parts), cells, folder, f"{title} at {corner.name}",
+                    settings, levels)
+
+
+def run_imd3(header, folder, title="imd3 bench", settings=None):
+    """The imd3 bench under header lines: its figures, as imd3.py prints them."""
+    return run_imd3_text(body(IMD3, settings), header, folder, title)
+
+
+def run_imd3_text(text, header, folder, title="imd3 bench"):
+    """An imd3 bench text under header lines: its figures."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("imd3.raw", "run.log"):
+        (folder / stale).unlink(missing_ok=True)
+    ngspice.run(compose(text, title, header), folder=folder)
+    return intermodulation.figures(intermodulation.measure(intermodulation.read(folder)))
+
+
+def imd3(corner, folder, includes, title="imd3 bench", settings=None):
+    """The imd3 bench at corner with includes."""
+    return run_imd3(corner_header(corner, includes), folder, f"{title} at {corner.name}",
+                    settings)

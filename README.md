@@ -20,8 +20,8 @@ match, compression and current rows over corners and mismatch, and keep the
 Volterra model of supply rejection sizes the driver. The driver's schematic,
 its bias branches, the package model and the testbench reference are built,
 its sizes are written by a sweep against the model and the benches, and the
-sparam, supply, ripple and volterra benches measure it at every corner
-through `signoff run`. The design documents are in `doc/`, and the open
+sparam, supply, ripple, p1db, imd3 and volterra benches measure it at every
+corner through `signoff run`. The design documents are in `doc/`, and the open
 items are listed in `signoff/pending`.
 
 ## 1 Set-up
@@ -68,7 +68,7 @@ run. The configurations are given in the following table.
 | Configuration              | Contents                                   |
 |----------------------------|--------------------------------------------|
 | `signoff/primitives.toml`  | primitive cells, the kit PCell comparison, the ring and array checks |
-| `signoff/driver.toml`      | the driver tile (schematic until its layout exists), sparam, supply, ripple and volterra benches, the gmo11 fault, every locked row |
+| `signoff/driver.toml`      | the driver tile (schematic until its layout exists), sparam, supply, ripple, p1db, imd3 and volterra benches, the gmo11 fault, every locked row |
 
 The limits and corners are copies of the locked files, made with
 `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares
@@ -99,10 +99,17 @@ timed alone on one core at tt on this revision.
 | sparam   | 3 corners, and 40 mismatch samples at 1.08 V at each corner (row s21_yield) | op and two AC sweeps of 191 points at each of 8 conditions | 0.6 s |
 | supply   | 3 corners at -40 C and 85 C, at their own supply and at 1.08 V | op at 2 IREF ends | 0.2 s |
 | ripple   | 3 corners, and 40 mismatch samples at 1.08 V at each corner (row sideband_yield) | two AC points, 159 ns transient at 64 points a carrier period | 9.6 s |
+| p1db     | 3 corners, tt and ff_cold again at 1.08 V (row op1db), and 40 mismatch samples at 1.08 V at each corner (row op1db_yield) | 13 levels, each an op and a 7.5 ns transient at 64 points a carrier period | 10.2 s |
+| imd3     | 3 corners (stretch row iip3)                  | 2 us two-tone transient at 64 points a period, reltol 1e-4 | 148 s |
 | volterra | tt, and once more under the gmo11 fault      | model, 3 driver and 3 reference-stage transients | 33.7 s |
 
-The 123 ripple runs come to about 20 core-minutes; the other benches to
-about 2. The lever used is the ripple bench's short form (114.29 MHz, a
+The 123 ripple runs come to about 20 core-minutes, the 125 p1db runs to
+about 21, the 3 imd3 runs to about 7, and the other benches to about 2.
+The p1db and imd3 figures were taken on the revision that added the two
+benches, before CI was run on it: both from `benches.p1db` and
+`benches.imd3` at tt under `taskset -c 3`. Under `taskset -c 7` the same
+runs took 10.9 and 168 s, and in `signoff sim` with three imd3 runs at once
+about 100 s each, so the machine's speed varies by about half. The lever used is the ripple bench's short form (114.29 MHz, a
 record of 8.75 ns after 150 ns of settling, supply-ripple model report,
 section 6.2). The sparam and supply times are from `benches.sparam` and
 `benches.supply` at tt under `taskset -c 7`, the ripple time from one run of
@@ -141,6 +148,7 @@ following make targets.
 | `make driver-model`    | Volterra model of the driver at tt and ss_hot, against a transient at tt |
 | `make ripple-full`     | ripple bench at 1 MHz against its short form at tt and ss_hot, within 1 dB |
 | `make vc-ideal-study`  | model and ripple bench with the cascode gate held ideal and as built |
+| `make compression-study` | p1db and imd3 benches with settling, step, record, levels and tolerance changed one at a time |
 
 ## 6 Repository
 
@@ -155,6 +163,9 @@ The repository is laid out as follows.
 | `mbark/volterra/`    | extraction, operators, checks, the driver's model and its sizing sweep |
 | `mbark/driver/`      | sizes, schematic writer, package model and reference check of the driver |
 | `mbark/rf.py`        | S-parameters and mu from two AC sweeps               |
+| `mbark/coherent.py`  | coherent records of transients: grid, tones, raw files |
+| `mbark/ripple.py`, `p1db.py`, `imd3.py` | figures of the ripple, p1db and imd3 records |
+| `mbark/stress.py`    | the tile's transistors in a run's cells and their largest voltages |
 | `mbark/build.py`     | writes every GDS and subcircuit into `build/`      |
 | `scripts/`           | KLayout scripts                                    |
 | `benches/`           | ngspice decks, their post scripts, the testbench reference and the studies |
