@@ -81,18 +81,18 @@ times are given in the following table.
 
 | Step     | 8 cores | 2 cores | Run                                      |
 |----------|---------|---------|------------------------------------------|
-| install  | 29 s    | 25 s    | `.ci/run` on a clean clone of 7eaa7ea    |
-| test     | 89 s    | 84 s    | same runs                                |
-| build    | 6 s     | 6 s     | same runs                                |
-| signoff  | 223 s   | 607 s   | same runs, both configurations           |
-| total    | 347 s   | 722 s   | same runs                                |
+| install  | 23 s    | 22 s    | `.ci/run` on a clean clone of 450f719    |
+| test     | 90 s    | 85 s    | same runs                                |
+| build    | 8 s     | 6 s     | same runs                                |
+| signoff  | 398 s   | 1400 s  | same runs, both configurations           |
+| total    | 519 s   | 1513 s  | same runs                                |
 
 The 2-core run was limited with `taskset -c 0,1`.
 
 Almost all of the sign-off time is the driver's spec check, run on the
 schematic, whose stack is written as two devices with one middle net
 (sizing report, section 7). Its runs are given in the following table, each
-timed alone on one core at tt on this revision.
+timed alone on one core at tt.
 
 | Bench    | Runs in CI                                   | One run | Run time on one core |
 |----------|----------------------------------------------|---------|----------------------|
@@ -105,13 +105,15 @@ timed alone on one core at tt on this revision.
 
 The 123 ripple runs come to about 20 core-minutes, the 125 p1db runs to
 about 21, the 3 imd3 runs to about 7, and the other benches to about 2.
-The p1db and imd3 figures were taken on the revision that added the two
-benches, before CI was run on it: both from `benches.p1db` and
-`benches.imd3` at tt under `taskset -c 3`. Under `taskset -c 7` the same
-runs took 10.9 and 168 s, and in `signoff sim` with three imd3 runs at once
-about 100 s each, so the machine's speed varies by about half. The lever used is the ripple bench's short form (114.29 MHz, a
-record of 8.75 ns after 150 ns of settling, supply-ripple model report,
-section 6.2). The sparam and supply times are from `benches.sparam` and
+The levers used are the ripple bench's short form (114.29 MHz, a record of
+8.75 ns after 150 ns of settling, supply-ripple model report, section 6.2)
+and the p1db bench's record of 2.5 ns after 5 ns a level, which the
+accuracy runs of the driver sizing report, section 8.2, allow. The p1db and
+imd3 times are from `benches.p1db` and `benches.imd3` at tt on 450f719
+under `taskset -c 3`; under `taskset -c 7` the same runs took 10.9 and
+168 s, and in `signoff sim` with three imd3 runs at once about 100 s each,
+so the machine's speed varies by about half. The sparam and supply times
+are from `benches.sparam` and
 `benches.supply` at tt under `taskset -c 7`, the ripple time from one run of
 the bench at tt under `taskset -c 7`, and the volterra time from
 `signoff sim signoff/driver.toml volterra --corner tt --schematic` under
