@@ -67,7 +67,8 @@ def resample(record):
 def tones(values, count, carrier_bin, offset_bin):
     """Amplitudes (peak) of the carrier and of the upper and lower sidebands."""
     if not 0 < offset_bin < carrier_bin:
-        raise RippleError("the tones do not fall below the Nyquist bin")
+        raise RippleError(f"the ripple bin {offset_bin} does not lie between 0 and the "
+                          f"carrier's {carrier_bin}")
     carrier, upper, lower = coherent.amplitudes(
         values, count, (carrier_bin, carrier_bin + offset_bin, carrier_bin - offset_bin))
     return {"carrier": carrier, "upper": upper, "lower": lower}

@@ -53,12 +53,8 @@ def write_tile(sizes, folder, source=netlist.SIZES, edits=()):
 
 def sparam(corner, folder, includes, title="sparam bench"):
     """The sparam bench at corner: a network for each condition tag."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("sparam_*.raw"):
-        stale.unlink()
-    ngspice.run(bench_deck(SPARAM, f"{title} at {corner.name}", corner, includes),
-                folder=folder)
+    folder = fresh_run(SPARAM.read_text(), f"{title} at {corner.name}",
+                       corner_header(corner, includes), folder, ["sparam_*.raw"])
     return {tag: rf.read_condition(folder, tag) for tag in rf.conditions(folder)}
 
 
@@ -111,12 +107,24 @@ def ripple_iref():
     return float(found[0]) * 1e-6
 
 
+def fresh_run(text, title, header, folder, outputs):
+    """A bench text run under header lines in folder, the files of a last run removed.
+
+    outputs are the glob patterns of the files the bench writes; run.log is
+    always removed, so that a failed run cannot be read as the last one.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for pattern in ("run.log", *outputs):
+        for stale in folder.glob(pattern):
+            stale.unlink()
+    ngspice.run(compose(text, title, header), folder=folder)
+    return folder
+
+
 def run_ripple(header, folder, title="ripple bench", settings=None):
     """The ripple bench under header lines: its amplitudes, as ripple.py reads them."""
-    folder = pathlib.Path(folder)
-    for stale in ("ripple.raw", "run.log"):
-        (folder / stale).unlink(missing_ok=True)
-    ngspice.run(compose(ripple_body(settings), title, header), folder=folder)
+    folder = fresh_run(ripple_body(settings), title, header, folder, ["ripple.raw"])
     return record.measure(record.read(folder))
 
 
@@ -149,11 +157,9 @@ def run_p1db(header, cells, folder, title="p1db bench", settings=None, levels=No
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in [*folder.glob("p1db_*.raw"), folder / "run.log"]:
-        stale.unlink(missing_ok=True)
     shutil.copy(cells, folder / "cells.spice")
-    ngspice.run(compose(p1db_body(settings, levels), title, [*header, ".include cells.spice"]),
-                folder=folder)
+    fresh_run(p1db_body(settings, levels), title, [*header, ".include cells.spice"], folder,
+              ["p1db_*.raw"])
     return compression.read(folder)
 
 
@@ -171,11 +177,7 @@ def run_imd3(header, folder, title="imd3 bench", settings=None):
 
 def run_imd3_text(text, header, folder, title="imd3 bench"):
     """An imd3 bench text under header lines: its figures."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("imd3.raw", "run.log"):
-        (folder / stale).unlink(missing_ok=True)
-    ngspice.run(compose(text, title, header), folder=folder)
+    folder = fresh_run(text, title, header, folder, ["imd3.raw"])
     return intermodulation.figures(intermodulation.measure(intermodulation.read(folder)))
 
 
