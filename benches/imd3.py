@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mbark import imd3, post  # noqa: E402
+from mbark.measure import imd3, post  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "driver.limits.toml"
 

@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mbark import post, rf  # noqa: E402
+from mbark.measure import post, rf  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "driver.limits.toml"
 ROW = "s21"

@@ -849,18 +849,18 @@ accuracy of their records and the device voltage at ff_cold are given here.
 ``benches/p1db.sp`` drives one 2.4 GHz tone at 13 levels of available input
 power: -30 dBm for the small-signal gain and 1 dB steps from -13 to -2 dBm.
 Each level is a transient from its own operating point, recorded over 6
-carrier periods after 5 ns. ``mbark/p1db.py`` takes the fundamental of the
+carrier periods after 5 ns. ``mbark/measure/p1db.py`` takes the fundamental of the
 source's EMF and of RFLOAD from a coherent FFT, places the 1 dB compression
 point between the first level whose gain has fallen 1 dB or more and the
 level before, and refuses a sweep that never compresses or a bracket wider
-than 1.1 dB. ``mbark/stress.py`` finds every transistor inside the tile's
+than 1.1 dB. ``mbark/measure/stress.py`` finds every transistor inside the tile's
 instance in the run's cells and takes the largest \|Vds\| or \|Vgd\| over each
 record; vds_0dbm_v is interpolated where the output first reaches 0 dBm,
 vds_p1db_v at the compression point, and pin_1v5_dbm, where the largest
 voltage first reaches 1.5 V, is printed only where two levels bracket it.
 
 ``benches/imd3.sp`` drives two tones of -20 dBm each at 2.399 and 2.400 GHz
-and records 1 us after 1 us of settling. ``mbark/imd3.py`` takes both tones
+and records 1 us after 1 us of settling. ``mbark/measure/imd3.py`` takes both tones
 and both third-order products from one coherent FFT and gives every figure
 from the worse side.
 

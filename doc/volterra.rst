@@ -269,7 +269,7 @@ capacitance, which the choke resonates.
 ``benches/ripple.sp`` drives RFIN with a 2.4 GHz tone of -20 dBm available
 from 50 ohm and puts 50 mV of ripple on the board VDD, which feeds the
 choke, the tile and the testbench reference; RFLOAD is loaded by 50 ohm.
-``benches/ripple.py`` reads the run (``mbark/ripple.py``): ngspice steps at
+``benches/ripple.py`` reads the run (``mbark/measure/ripple.py``): ngspice steps at
 most 1/64 of a carrier period, the record is interpolated onto a grid of 64
 points a carrier period over one ripple period after the settling time, and
 the FFT is coherent, with the carrier on its own bin and the sidebands one

@@ -9,7 +9,7 @@ import shutil
 import numpy as np
 import pytest
 
-from mbark import coherent, imd3
+from mbark.measure import coherent, imd3
 from mbark.driver import benches, corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

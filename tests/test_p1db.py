@@ -9,7 +9,7 @@ import shutil
 import numpy as np
 import pytest
 
-from mbark import coherent, p1db, stress
+from mbark.measure import coherent, p1db, stress
 from mbark.driver import benches, corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

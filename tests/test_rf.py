@@ -14,7 +14,8 @@ import numpy as np
 import pytest
 import skrf
 
-from mbark import ngspice, rf
+from mbark import ngspice
+from mbark.measure import rf
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "sparam.py"

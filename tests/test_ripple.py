@@ -10,7 +10,7 @@ import types
 import numpy as np
 import pytest
 
-from mbark import ripple
+from mbark.measure import ripple
 from mbark.driver import benches, ripple_full
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]

@@ -25,7 +25,8 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from mbark import coherent, ngspice  # noqa: E402
+from mbark import ngspice  # noqa: E402
+from mbark.measure import coherent  # noqa: E402
 from mbark.driver import benches, corners  # noqa: E402
 
 BUILD = ROOT / "build" / "spice"

@@ -13,7 +13,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from mbark import rf                               # noqa: E402
+from mbark.measure import rf                       # noqa: E402
 from mbark.driver import benches, netlist, package  # noqa: E402
 from mbark.driver.corners import CORNERS            # noqa: E402
 

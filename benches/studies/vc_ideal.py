@@ -16,7 +16,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from mbark import ngspice, ripple  # noqa: E402
+from mbark import ngspice  # noqa: E402
+from mbark.measure import ripple  # noqa: E402
 from mbark.driver import netlist  # noqa: E402
 from mbark.volterra import driver  # noqa: E402
 

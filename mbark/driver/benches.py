@@ -6,7 +6,8 @@ import pathlib
 import re
 import shutil
 
-from mbark import imd3 as intermodulation, ngspice, p1db as compression, rf, ripple as record
+from mbark import ngspice
+from mbark.measure import imd3 as intermodulation, p1db as compression, rf, ripple as record
 from mbark.driver import netlist, package, source_name
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]

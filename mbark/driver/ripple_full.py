@@ -13,7 +13,8 @@ import pathlib
 import sys
 import time
 
-from mbark import ngspice, ripple
+from mbark import ngspice
+from mbark.measure import ripple
 from mbark.driver import benches, netlist
 from mbark.driver.corners import CORNERS
 

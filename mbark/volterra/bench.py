@@ -15,7 +15,8 @@ import os
 import pathlib
 import sys
 
-from mbark import ngspice, rf, ripple
+from mbark import ngspice
+from mbark.measure import rf, ripple
 from mbark.driver import netlist
 from mbark.volterra import check, driver
 

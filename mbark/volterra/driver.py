@@ -12,7 +12,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from mbark import ngspice, ripple as record
+from mbark import ngspice
+from mbark.measure import ripple as record
 from mbark.driver import benches, netlist
 from mbark.driver.corners import CORNERS, Corner
 from mbark.volterra import extract, memoryless, operators
@@ -424,7 +425,7 @@ def transient_sideband(tile, dbm=-20.0, settings=None, folder=None):
     """Amplitudes and figures of the ripple bench on the tile at dbm of input.
 
     settings change the bench's .csparam lines, as for the full 1 MHz case;
-    the record is the bench's own, checked by mbark.ripple.
+    the record is the bench's own, checked by mbark.measure.ripple.
     """
     iref = benches.ripple_iref()
     if tile.ls_end or tile.lg_end or abs(tile.iref - iref) > 1e-12:

@@ -13,7 +13,7 @@ import re
 import sys
 import tomllib
 
-from mbark import rf
+from mbark.measure import rf
 from mbark.driver import benches, netlist
 from mbark.driver.corners import CORNERS, PROCESS
 from mbark.volterra import driver

@@ -14,8 +14,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from mbark import coherent
-from mbark.coherent import whole
+from mbark.measure import coherent
+from mbark.measure.coherent import whole
 
 Z0 = 50.0                     # ohm, the RFLOAD port
 TRACES = ("v(p2)", "v(vdd)")

@@ -17,8 +17,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from mbark import coherent
-from mbark.coherent import RecordError, whole
+from mbark.measure import coherent
+from mbark.measure.coherent import RecordError, whole
 
 SOURCE, OUTPUT = "v(rf)", "v(p2)"
 SETTINGS = ("record_low_hz", "record_high_hz", "record_settle_s", "record_length_s",

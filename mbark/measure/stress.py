@@ -13,7 +13,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from mbark.coherent import RecordError
+from mbark.measure.coherent import RecordError
 
 # kit transistors, judged; other kit cells, passed over
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")

@@ -16,8 +16,8 @@ import math
 import pathlib
 from dataclasses import dataclass
 
-from mbark import coherent, stress
-from mbark.coherent import RecordError, whole
+from mbark.measure import coherent, stress
+from mbark.measure.coherent import RecordError, whole
 
 SOURCE, OUTPUT = "v(rf)", "v(p2)"
 SETTINGS = ("record_carrier_hz", "record_settle_s", "record_periods", "record_points",

@@ -164,10 +164,7 @@ The repository is laid out as follows.
 | `mbark/checks/`      | the project's own checks, such as the PCell comparison |
 | `mbark/volterra/`    | extraction, operators, checks, the driver's model and its sizing sweep |
 | `mbark/driver/`      | sizes, schematic writer, package model and reference check of the driver |
-| `mbark/rf.py`        | S-parameters and mu from two AC sweeps               |
-| `mbark/coherent.py`  | coherent records of transients: grid, tones, raw files |
-| `mbark/ripple.py`, `p1db.py`, `imd3.py` | figures of the ripple, p1db and imd3 records |
-| `mbark/stress.py`    | the tile's transistors in a run's cells and their largest voltages |
+| `mbark/measure/`     | figures of the bench runs: S-parameters and mu, coherent records, ripple, p1db and imd3 figures, device voltages, the post scripts' command line |
 | `mbark/build.py`     | writes every GDS and subcircuit into `build/`      |
 | `scripts/`           | KLayout scripts                                    |
 | `benches/`           | ngspice decks, their post scripts, the testbench reference and the studies |
