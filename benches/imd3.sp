@@ -15,6 +15,11 @@
 * sizing report, section 8.2).
 * ngspice steps at most 1/64 of a period of the upper tone; imd3.py takes
 * the record on a grid of 64 points a period of it.
+*
+* Tolerance end: IREF 165 uA (+10 %) and LS at its short end, the package
+* include's own. IIP3 was 0.28 to 0.60 dB lower at LS_min than at LS_max at
+* ss_hot and ff_cold, and IREF moved it by less than 0.04 dB, least at
+* +10 % at ff_cold (driver sizing report, section 8.5).
 * ---------------------------------------------------------------------------
 
 * Newton tolerance: at the default reltol of 1e-3 each step's unconverged
@@ -24,7 +29,7 @@
 * report, section 8.2).
 .options reltol=1e-4
 
-.param iref=150u
+.param iref=165u
 .csparam low_hz=2.399e9
 .csparam high_hz=2.4e9
 .csparam rf_dbm=-20

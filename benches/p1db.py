@@ -31,7 +31,24 @@ def report(folder, limits):
     return lines
 
 
+def saves(folder):
+    """The traces the deck must write, on one line; ngspice reads it by command substitution."""
+    try:
+        traces = p1db.saves(p1db.run_devices(folder))
+    except p1db.RecordError as error:
+        print(f"p1db saves: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(traces))
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["--saves"]:
+        if len(argv) > 2:
+            print("p1db saves: give at most the run folder", file=sys.stderr)
+            return 1
+        return saves(pathlib.Path(argv[1] if len(argv) == 2 else "."))
     return post.main("p1db", report, (p1db.RecordError, rf.RfError), LIMITS, argv)
 
 

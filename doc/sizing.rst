@@ -451,28 +451,28 @@ the following table.
      - met, on the limit
    * - op1db
      - at least 0 dBm
-     - 4.62 dBm
-     - ff_cold at 1.08 V
+     - 4.15 dBm
+     - ff_cold at 1.08 V, IREF -10 %, LS_max
      - met
    * - op1db_yield
      - at least 0.9
-     - 1 (least sample 2.49 dBm)
+     - 1 (least sample 1.96 dBm)
      - ff_cold, 1.08 V, 40 samples
      - met
    * - vds_0dbm
      - at most 1.5 V
-     - 1.433 V
-     - ff_cold, M2 drain to source
+     - 1.438 V
+     - ff_cold, IREF -10 %, M2 drain to source
      - met
    * - iip3 (stretch)
      - at least 0 dBm
-     - 4.99 dBm
-     - ss_hot
+     - 5.00 dBm
+     - ss_hot, IREF +10 %, LS_min
      - met
    * - vds_p1db (stretch)
      - at most 1.5 V
-     - 1.787 V
-     - ff_cold (1.586 V at tt)
+     - 1.738 V
+     - ff_cold, IREF -10 % (1.821 V at IREF +10 %, section 8.5)
      - missed
 
 The sideband and model rows are given in the supply-ripple model report,
@@ -932,7 +932,8 @@ so it keeps the default. These runs were not repeated on other corners.
 
 ``signoff sim signoff/driver.toml p1db --schematic`` and the same for imd3
 gave the figures in the following table, each at the corner's own supply
-unless 1.08 V is named.
+unless 1.08 V is named. The p1db bench runs at IREF 135 uA and LS_max, and
+the imd3 bench at IREF 165 uA and LS_min, the ends of section 8.5.
 
 .. list-table::
    :header-rows: 1
@@ -946,72 +947,175 @@ unless 1.08 V is named.
      - input at 1.5 V
      - IIP3
    * - tt
-     - 11.46 dB
-     - -4.95 dBm
-     - 5.51 dBm
-     - 1.277 V
-     - 1.586 V
-     - -6.45 dBm
-     - 5.21 dBm
+     - 10.51 dB
+     - -4.65 dBm
+     - 4.87 dBm
+     - 1.283 V
+     - 1.543 V
+     - -5.45 dBm
+     - 5.17 dBm
    * - tt, 1.08 V
-     - 11.40 dB
-     - -5.56 dBm
-     - 4.84 dBm
-     - 1.164 V
-     - 1.420 V
-     - -4.02 dBm
+     - 10.46 dB
+     - -5.11 dBm
+     - 4.35 dBm
+     - 1.169 V
+     - 1.390 V
+     - -2.89 dBm
      - not run
    * - ss_hot
-     - 11.22 dB
-     - -5.15 dBm
-     - 5.07 dBm
-     - 1.123 V
-     - 1.382 V
-     - -2.64 dBm
-     - 4.99 dBm
+     - 10.31 dB
+     - -4.81 dBm
+     - 4.50 dBm
+     - 1.130 V
+     - 1.350 V
+     - not reached
+     - 5.00 dBm
    * - ff_cold
-     - 11.70 dB
-     - -4.93 dBm
-     - 5.77 dBm
-     - 1.433 V
-     - 1.787 V
-     - -9.96 dBm
-     - 5.11 dBm
+     - 10.74 dB
+     - -4.61 dBm
+     - 5.13 dBm
+     - 1.438 V
+     - 1.738 V
+     - -9.04 dBm
+     - 5.09 dBm
    * - ff_cold, 1.08 V
-     - 11.60 dB
-     - -5.97 dBm
-     - 4.62 dBm
-     - 1.206 V
-     - 1.463 V
-     - -5.29 dBm
+     - 10.65 dB
+     - -5.50 dBm
+     - 4.15 dBm
+     - 1.210 V
+     - 1.432 V
+     - -4.20 dBm
      - not run
 
-The transient gain lies about 0.9 dB above row s21's worst value, because
-the sparam bench judges the ends of the IREF tolerance and of LS, and these
-benches run at the nominal IREF and package. Over 40 mismatch samples at
-1.08 V, OP1dB ranged from 2.87 to 5.79 dBm at tt, 3.21 to 5.88 dBm at ss_hot
-and 2.49 to 5.63 dBm at ff_cold; every sample met row op1db.
+The transient gain of the p1db bench lies near row s21's worst value,
+because both run at IREF -10 % and LS_max. Over 40 mismatch samples at
+1.08 V, OP1dB ranged from 2.24 to 5.47 dBm at tt, 2.53 to 5.52 dBm at
+ss_hot and 1.96 to 5.30 dBm at ff_cold; every sample met row op1db. At
+ss_hot no level up to -2 dBm of input brings a device to 1.5 V, so the
+input at 1.5 V is not printed there.
 
 8.4 Device voltage at ff_cold
 -----------------------------
 
 In the five corner runs of section 8.3 every level names the
 drain-to-source voltage of the cascode device M2 (xdut.xm12.xu1) as the
-largest, except the -30 dBm level at ss_hot, where the VC diode's 0.88 V
-leads. At ff_cold, 1.32 V, M2 carries 1.433 V while the tile delivers
-0 dBm, 67 mV inside row vds_0dbm; at the corner's own compression point it
-carries 1.787 V, so the stretch row vds_p1db is missed there and at tt
-(1.586 V). Every device stays within 1.5 V up to -9.96 dBm of input at
-ff_cold, -6.45 dBm at tt and -2.64 dBm at ss_hot, which is the input limit
-the datasheet will state.
+largest, except the -30 dBm level at ss_hot, where the VC diode's 0.86 V
+leads. At ff_cold, 1.32 V, M2 carries 1.438 V while the tile delivers
+0 dBm, 62 mV inside row vds_0dbm; at the corner's own compression point it
+carries 1.738 V, so the stretch row vds_p1db is missed there and at tt
+(1.543 V). At the bench's end every device stays within 1.5 V up to
+-9.04 dBm of input at ff_cold and -5.45 dBm at tt. At the nominal IREF and
+LS_min the same inputs were -9.96 and -6.45 dBm, and -2.64 dBm at ss_hot
+(commit a9abee7). The device voltage at a given input rises with IREF
+(section 8.5), so the input limit for the datasheet must be taken at
+IREF +10 %, which neither run gives.
 
 A hand check of the load, as review finding 2.3 asks: COUT of 33 by 33 um
 at the kit's 1.5 fF/um2 and 40 aF/um of edge is 1.64 pF, whose reactance
 against the 50 ohm load gives Q = 0.81 at 2.4 GHz and Rp = 50 (1 + Q^2) =
 83 ohm. 0 dBm into Rp needs 0.41 V of peak swing, so the drain peaks near
 1.73 V at 1.32 V, against the plan's 1.72 V at 80 ohm (plan, section 2.3);
-the bench's 1.433 V across M2 then leaves about 0.30 V on the middle node
+the bench's 1.438 V across M2 then leaves about 0.29 V on the middle node
 at that instant, inferred from the two figures, not read from the record.
 The pad capacitance and the choke were left out of the hand figure.
-Extraction will move the margin of 67 mV, and the row is measured again on
+Extraction will move the margin of 62 mV, and the row is measured again on
 the extracted netlist.
+
+8.5 Ends of the IREF and LS tolerance
+-------------------------------------
+
+The sparam bench judges both ends of the IREF tolerance and of LS, so the
+p1db and imd3 benches were run at the same ends to find where their rows
+are worst. The following command runs each bench's own deck at IREF of
+135, 150 and 165 uA and at the short and long end of LS, with LG at its
+short end as in both benches.
+
+::
+
+   python benches/studies/tolerance_ends.py --benches p1db --jobs 4
+   python benches/studies/tolerance_ends.py --benches imd3 --jobs 4
+
+The p1db runs gave the figures in the following table (OP1dB and the
+device voltage at 0 dBm out, in dBm and V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - IREF, LS end
+     - ss_hot
+     - ff_cold
+     - ff_cold, 1.08 V
+     - tt, 1.08 V
+   * - 135 uA, LS_min
+     - 4.585 / 1.1307
+     - 5.260 / 1.4379
+     - 4.166 / 1.2099
+     - 4.372 / 1.1694
+   * - 135 uA, LS_max
+     - 4.499 / 1.1304
+     - 5.131 / 1.4381
+     - 4.150 / 1.2096
+     - 4.347 / 1.1690
+   * - 150 uA, LS_min
+     - 5.073 / 1.1231
+     - 5.770 / 1.4331
+     - 4.624 / 1.2056
+     - 4.836 / 1.1637
+   * - 150 uA, LS_max
+     - 5.037 / 1.1237
+     - 5.684 / 1.4321
+     - 4.647 / 1.2055
+     - 4.869 / 1.1642
+   * - 165 uA, LS_min
+     - 5.452 / 1.1164
+     - 6.217 / 1.4272
+     - 4.993 / 1.2014
+     - 5.209 / 1.1589
+   * - 165 uA, LS_max
+     - 5.473 / 1.1164
+     - 6.174 / 1.4276
+     - 5.053 / 1.2013
+     - 5.295 / 1.1588
+
+OP1dB follows the bias current, about 0.9 dB from one end of IREF to the
+other, and is least at IREF -10 % and LS_max at all four points, 0.02 to
+0.13 dB below LS_min. The device voltage at 0 dBm out is greatest at IREF
+-10 %, 9 to 14 mV above IREF +10 %, and LS moves it by at most 0.4 mV. The p1db bench therefore runs at IREF 135 uA and LS_max, where
+rows op1db, op1db_yield and vds_0dbm are judged at their worst end, within
+0.4 mV for vds_0dbm. The stretch row vds_p1db runs the other way: at
+IREF +10 % it was 1.4045, 1.8214, 1.4922 and 1.4493 V at the four points,
+55 to 83 mV above the bench's end, and this figure is not printed by the
+bench.
+
+The imd3 runs gave the IIP3 figures in the following table, in dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IREF, LS end
+     - ss_hot
+     - ff_cold
+   * - 135 uA, LS_min
+     - 4.994
+     - 5.126
+   * - 135 uA, LS_max
+     - 5.270
+     - 5.508
+   * - 150 uA, LS_min
+     - 4.992
+     - 5.109
+   * - 150 uA, LS_max
+     - 5.382
+     - 5.581
+   * - 165 uA, LS_min
+     - 4.996
+     - 5.092
+   * - 165 uA, LS_max
+     - 5.498
+     - 5.692
+
+IIP3 is 0.28 to 0.60 dB lower at LS_min, where the degeneration is least,
+and IREF moves it by less than 0.04 dB. The imd3 bench runs at LS_min and
+IREF 165 uA, the least of the six at ff_cold and 0.005 dB above the least
+at ss_hot. Each imd3 run took 210 to 640 s here, four at once on eight
+cores shared with other work, against 148 s alone on one core.

@@ -2,9 +2,12 @@
 # test_p1db.py  the p1db bench: fundamental, compression, device voltages
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import math
 import pathlib
 import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -341,6 +344,92 @@ def test_garbled_log_refused(run_copy, garble, old, new, message):
     garble(run_copy / "run.log", old, new)
     with pytest.raises(coherent.RecordError, match=message):
         p1db.read(run_copy)
+
+
+# ---------------------------------------------------------------------------
+# 6 Traces a level keeps
+# ---------------------------------------------------------------------------
+
+def test_saves_are_the_ports_and_every_transistor_net():
+    devices = [stress.Device("xdut.m1", "xdut.d", "p1", "0"),
+               stress.Device("xdut.m2", "rfout", "xdut.g2", "xdut.d")]
+    assert p1db.saves(devices) == ["v(rf)", "v(p2)", "v(xdut.d)", "v(p1)", "v(rfout)",
+                                   "v(xdut.g2)"]
+
+
+def test_standin_levels_keep_only_the_saves(standin_run):
+    traces = p1db.saves(p1db.run_devices(standin_run))
+    for raw in sorted(standin_run.glob("p1db_*.raw")):
+        waves = coherent.read_raw(raw, traces, only=True)
+        assert sorted(waves) == sorted(["time", *traces])
+
+
+def test_level_with_every_node_refused(tmp_path):
+    text = benches.p1db_body(levels=[-30, -13, -12])
+    assert text.count(".raw $saves") == 1
+    text = text.replace(".raw $saves", ".raw")
+    with pytest.raises(coherent.RecordError, match="not asked for"):
+        benches.run_p1db_text(text, STANDIN_HEADER, CASES / "standin.spice", tmp_path,
+                              "stand-in, every node")
+
+
+def test_run_without_a_save_list_writes_no_level(tmp_path):
+    text = benches.p1db_body(levels=[-30, -13, -12])
+    assert text.count("p1db.py --saves`") == 1
+    text = text.replace("p1db.py --saves`", "p1db.py --saves nowhere`")
+    with pytest.raises(coherent.RecordError, match="0 raw files"):
+        benches.run_p1db_text(text, STANDIN_HEADER, CASES / "standin.spice", tmp_path,
+                              "stand-in, no list")
+    assert "Error: p1db.py --saves gave no list" in (tmp_path / "run.log").read_text()
+
+
+def test_save_list_command(standin_run, tmp_path):
+    script = ROOT / "benches" / "p1db.py"
+    found = subprocess.run([sys.executable, str(script), "--saves", str(standin_run)],
+                           capture_output=True, text=True)
+    assert found.returncode == 0
+    assert found.stdout.split() == p1db.saves(p1db.run_devices(standin_run))
+    missing = subprocess.run([sys.executable, str(script), "--saves", str(tmp_path)],
+                             capture_output=True, text=True)
+    assert missing.returncode == 1 and missing.stdout == "" and "no " in missing.stderr
+
+
+# ---------------------------------------------------------------------------
+# 7 Worst tolerance end of the study
+# ---------------------------------------------------------------------------
+
+def ends_study():
+    path = ROOT / "benches" / "studies" / "tolerance_ends.py"
+    spec = importlib.util.spec_from_file_location("tolerance_ends", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("first, second, least, chosen", [
+    (4.2, 4.5, True, "a"), (4.5, 4.2, True, "b"),
+    (1.43, 1.44, False, "b"), (1.44, 1.43, False, "a"),
+    (4.2, 4.2, True, "a"),
+])
+def test_worst_end_in_both_orders(first, second, least, chosen):
+    found = ends_study().worst({"a": {"x": first}, "b": {"x": second}}, "x", least)
+    assert found[0] == chosen
+
+
+def test_worst_end_of_nothing_refused():
+    with pytest.raises(ValueError, match="no run"):
+        ends_study().worst({}, "x", True)
+
+
+def test_study_sets_the_end_in_place_of_the_bench_own():
+    study = ends_study()
+    text = study.at_end(benches.p1db_body(), "165u", 0)
+    assert ".param iref=165u" in text and ".param iref=135u" not in text
+    assert text.count("alterparam ls_end") == 1 and "alterparam ls_end = 0" in text
+    text = study.at_end(benches.body(benches.IMD3), "135u", 1)
+    assert ".param iref=135u" in text and text.count("alterparam ls_end = 1") == 1
+    with pytest.raises(ValueError, match="iref"):
+        study.at_end("* deck\n.control\n.endc\n", "135u", 1)
 
 
 def test_post_script_fails_without_a_run(tmp_path, post):

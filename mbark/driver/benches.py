@@ -139,8 +139,11 @@ LEVELS = re.compile(r"^set levels = \(.*\)$", re.M)
 
 
 def p1db_body(settings=None, levels=None):
-    """The p1db bench's text with settings and, where given, its list of levels changed."""
-    text = body(P1DB, settings)
+    """The p1db bench's text with settings and, where given, its list of levels changed.
+
+    $ROOT is the project's root, as signoff reads it.
+    """
+    text = body(P1DB, settings).replace("$ROOT", str(ROOT))
     if levels is not None:
         line = "set levels = ( " + " ".join(f"{level:g}" for level in levels) + " )"
         text, count = LEVELS.subn(line, text)
@@ -156,11 +159,15 @@ def run_p1db(header, cells, folder, title="p1db bench", settings=None, levels=No
     cells.spice and the raw files), and the levels are read as p1db.py
     reads them.
     """
+    return run_p1db_text(p1db_body(settings, levels), header, cells, folder, title)
+
+
+def run_p1db_text(text, header, cells, folder, title="p1db bench"):
+    """A p1db bench text under header lines with cells copied in: its levels."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(cells, folder / "cells.spice")
-    fresh_run(p1db_body(settings, levels), title, [*header, ".include cells.spice"], folder,
-              ["p1db_*.raw"])
+    fresh_run(text, title, [*header, ".include cells.spice"], folder, ["p1db_*.raw"])
     return compression.read(folder)
 
 

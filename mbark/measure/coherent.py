@@ -125,10 +125,11 @@ def settings(log, names):
     return found
 
 
-def read_raw(path, traces=None):
+def read_raw(path, traces=None, only=False):
     """time and traces (all node voltages where None) of a raw file of one plot.
 
-    Names are ngspice's, in lower case: v(node).
+    Names are ngspice's, in lower case: v(node). With only, a file that holds
+    any other vector is refused.
     """
     path = pathlib.Path(path)
     if not path.is_file():
@@ -144,6 +145,10 @@ def read_raw(path, traces=None):
         if data.get_nr_plots() != 1 or missing or not wanted:
             raise RecordError(f"{path} does not hold one record of the traces "
                               f"(lacks {', '.join(missing) or 'node voltages'})")
+        extra = [name for name in names if name not in ("time", *wanted)]
+        if only and extra:
+            raise RecordError(f"{path} holds {len(extra)} vectors that are not asked for, "
+                              f"such as {extra[0]}")
         original = dict(zip(names, data.get_trace_names()))
         waves = {name: np.real(np.asarray(data.get_trace(original[name]).get_wave()))
                  for name in ("time", *wanted)}

@@ -171,19 +171,44 @@ def figures(levels, limit_dbm=None):
 # 3 Files of a run
 # ---------------------------------------------------------------------------
 
-def read(folder, cell=CELL):
-    """The levels of a run folder: run.log, run.sp, cells.spice and p1db_<n>.raw."""
-    folder = pathlib.Path(folder)
-    paths = {name: folder / name for name in ("run.log", "run.sp", "cells.spice")}
+def files(folder, names):
+    """Paths of names in folder, each of which must exist."""
+    paths = {name: pathlib.Path(folder) / name for name in names}
     for path in paths.values():
         if not path.is_file():
             raise RecordError(f"no {path}")
-    values = coherent.settings(paths["run.log"].read_text(errors="replace"), SETTINGS)
+    return paths
+
+
+def run_devices(folder, cell=CELL):
+    """The transistors of cell's one instance in the deck of a run folder."""
+    paths = files(folder, ("run.sp", "cells.spice"))
+    name, nets = stress.top_instance(paths["run.sp"].read_text(errors="replace"), cell)
+    return stress.devices(paths["cells.spice"].read_text(errors="replace"), cell, name, nets)
+
+
+def saves(devices):
+    """The traces a level must keep: the source, the load and every transistor net."""
+    nets = (net for device in devices for net in (device.drain, device.gate, device.source)
+            if net not in stress.GROUND)
+    return list(dict.fromkeys((SOURCE, OUTPUT, *(f"v({net})" for net in nets))))
+
+
+def read(folder, cell=CELL):
+    """The levels of a run folder: run.log, run.sp, cells.spice and p1db_<n>.raw.
+
+    Each raw file must hold exactly the traces of saves, so that a bench
+    that writes every node again is refused.
+    """
+    folder = pathlib.Path(folder)
+    log = files(folder, ("run.log",))["run.log"]
+    values = coherent.settings(log.read_text(errors="replace"), SETTINGS)
     count = whole(values["record_levels"], "record_levels")
     raws = sorted(folder.glob("p1db_*.raw"))
     if len(raws) != count:
         raise RecordError(f"{len(raws)} raw files in {folder}, the log says {count} levels")
-    name, nets = stress.top_instance(paths["run.sp"].read_text(errors="replace"), cell)
-    devices = stress.devices(paths["cells.spice"].read_text(errors="replace"), cell, name, nets)
-    return [measure(coherent.read_raw(folder / f"p1db_{n}.raw"), values, devices)
+    devices = run_devices(folder, cell)
+    traces = saves(devices)
+    return [measure(coherent.read_raw(folder / f"p1db_{n}.raw", traces, only=True), values,
+                    devices)
             for n in range(count)]

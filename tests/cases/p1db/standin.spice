@@ -14,6 +14,9 @@
 
 .param a1=3.5 a3=-16
 
+* package ends, which the benches set and the stand-in package ignores
+.param ls_end=0 lg_end=0
+
 .subckt driver RFIN RFOUT RFLOAD SRC VDD VSS IREF
 RT    RFIN  VSS   50
 RIB   IREF  VSS   4k
