@@ -4,6 +4,7 @@
 
 import copy
 import math
+import pathlib
 
 import pytest
 
@@ -11,6 +12,7 @@ from mbark.driver import netlist
 from mbark.primitives import cascode
 from mbark.volterra import driver, extract
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 OMEGA = 2 * math.pi * driver.CARRIER
 
 
@@ -211,6 +213,40 @@ def test_transient_sideband_refuses_a_tile_the_bench_does_not_run(tmp_path, chan
     other = driver.Tile(netlist.load(), "tt", folder=tmp_path, **change)
     with pytest.raises(driver.ModelError, match="ripple bench runs at"):
         driver.transient_sideband(other)
+
+
+def test_transient_sideband_iref_limit(tmp_path, monkeypatch):
+    # the bench itself is left out; only the refusal is under test
+    monkeypatch.setattr(driver.benches, "run_ripple", lambda *arguments: {"low": 1.0})
+    monkeypatch.setattr(driver.record, "figures", lambda amplitudes: {})
+    iref = driver.benches.ripple_iref()
+    near = driver.Tile(netlist.load(), "tt", iref=iref + 0.5e-12, folder=tmp_path)
+    assert driver.transient_sideband(near) == {"low": 1.0}
+    for offset in (2e-12, -2e-12):
+        far = driver.Tile(netlist.load(), "tt", iref=iref + offset, folder=tmp_path)
+        with pytest.raises(driver.ModelError, match="ripple bench runs at"):
+            driver.transient_sideband(far)
+
+
+@pytest.mark.parametrize("arguments, folder", [
+    ([], ROOT / "build" / "model" / "tt"),
+    (["--corner", "ss_hot", "--out", "elsewhere"], pathlib.Path("elsewhere") / "ss_hot"),
+])
+def test_command_line_folder(monkeypatch, arguments, folder):
+    # the tile is replaced, so that nothing is written or simulated
+    class Stop(Exception):
+        pass
+
+    seen = {}
+
+    def tile(sizes, corner, iref, folder):
+        seen["folder"] = folder
+        raise Stop
+
+    monkeypatch.setattr(driver, "Tile", tile)
+    with pytest.raises(Stop):
+        driver.main(arguments)
+    assert seen["folder"] == folder
 
 
 def test_given_header_needs_a_given_netlist(tmp_path, tile):

@@ -45,8 +45,8 @@ def test_unknown_pcell_fails(tmp_path):
         build.draw_kit_pcell("kit", {"device": "nokit_fet"}, tmp_path)
 
 
-def write(tmp_path, *cells):
-    library = gdstk.Library()
+def write(tmp_path, *cells, precision=1e-9):
+    library = gdstk.Library(precision=precision)
     library.add(*cells)
     path = tmp_path / "raw.gds"
     library.write_gds(path)
@@ -68,3 +68,25 @@ def test_read_core_with_two_top_cells(tmp_path):
 def test_read_core_missing_file(tmp_path):
     with pytest.raises(OSError):
         kit_reference.read_core(tmp_path / "absent.gds")
+
+
+@pytest.mark.parametrize("direction", [(1, 0), (-1, 0), (0, 1), (0, -1)])
+def test_read_cmim_origin_limit(tmp_path, direction):
+    # a database unit of 1e-13 m places the MIM within picometres of the origin
+    def mim(offset):
+        cell = gdstk.Cell("raw")
+        left, bottom = direction[0] * offset, direction[1] * offset
+        cell.add(gdstk.rectangle((left, bottom), (5, 5), *LAYER["MIM"]))
+        return write(tmp_path, cell, precision=1e-13)
+
+    _, units = kit_reference.read_cmim(mim(0.5e-6))
+    assert (units.width, units.length) == (5.0, 5.0)
+    with pytest.raises(ValueError, match="origin"):
+        kit_reference.read_cmim(mim(1.5e-6))
+
+
+def test_read_cmim_without_a_mim(tmp_path):
+    cell = gdstk.Cell("raw")
+    cell.add(gdstk.rectangle((0, 0), (5, 5), *LAYER["Metal5"]))
+    with pytest.raises(ValueError, match="one MIM"):
+        kit_reference.read_cmim(write(tmp_path, cell))

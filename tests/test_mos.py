@@ -9,7 +9,7 @@ import pytest
 
 from mbark import build
 from mbark.primitives import mos
-from mbark.tech import LAYER, RuleError
+from mbark.tech import LAYER, RULE, RuleError
 
 
 def make(**changes):
@@ -100,6 +100,8 @@ def test_bus_below_minimum_width():
     ({"fingers": 0}, ValueError),
     ({"current_ma": -1.0}, ValueError),
     ({"contacts": "many"}, TypeError),
+    ({"width": True}, TypeError),
+    ({"current_ma": False}, TypeError),
 ])
 def test_garbled_argument(changes, error):
     with pytest.raises(error):
@@ -117,6 +119,26 @@ def test_library_entry_without_a_field(tmp_path):
     entry = build.load(path)[0]
     with pytest.raises(TypeError):
         build.build_cell(entry, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Tie
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_tie_is_one_contact_row(kind):
+    # a taller tie passes DRC but adds its excess to every device's height
+    cell, _ = make(kind=kind)
+    ties = [polygon.bounding_box() for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == LAYER["Activ"]
+            and polygon.bounding_box()[1][1] < 0]
+    assert len(ties) == 1
+    (_, low), (_, high) = ties[0]
+    assert high - low == pytest.approx(RULE["Cnt.a"] + 2 * RULE["Cnt.c"])
+    rows = {round(polygon.bounding_box()[0][1], 4) for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == LAYER["Cont"]
+            and low <= polygon.bounding_box()[0][1] < high}
+    assert rows == {round(low + RULE["Cnt.c"], 4)}
 
 
 # ---------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import pytest
 
 from mbark.checks import capacitance, pcell
 from mbark.primitives import cmim_array, guard_ring, rppd
-from mbark.tech import RuleError
+from mbark.tech import LAYER, RuleError
 
 
 # ---------------------------------------------------------------------------
@@ -22,6 +22,19 @@ def test_ring_contact_pitch_limit():
     guard_ring.generate("ring", 5.0, 5.0, pitch=0.34)
     with pytest.raises(RuleError, match="Cnt.b"):
         guard_ring.generate("ring", 5.0, 5.0, pitch=0.335)
+
+
+def test_ring_contact_pitch_at_the_rounding_allowance():
+    # 0.339999999 um is short of Cnt.a + Cnt.b by exactly the 1e-9 um allowed
+    # for rounding, and draws the contacts of 0.34 um on the 5 nm grid
+    def contacts(pitch):
+        cell, _ = guard_ring.generate("ring", 5.0, 5.0, pitch=pitch)
+        return sorted(polygon.bounding_box() for polygon in cell.polygons
+                      if (polygon.layer, polygon.datatype) == LAYER["Cont"])
+
+    assert contacts(0.339999999) == contacts(0.34)
+    with pytest.raises(RuleError, match="Cnt.b"):
+        guard_ring.generate("ring", 5.0, 5.0, pitch=0.339999998)
 
 
 def test_ring_width_limit():

@@ -2,16 +2,43 @@
 # test_row_cells.py  cascode, mirror and pair generators
 # ---------------------------------------------------------------------------
 
+import gdstk
 import pytest
 
 from mbark import build
 from mbark.checks import spice
 from mbark.primitives import cascode, centroid_pair, guard_ring, mirror, row
-from mbark.tech import RuleError
+from mbark.tech import LAYER, RuleError
 
 
 def devices(text, name):
     return {device.name: device for device in spice.read(text, name).devices}
+
+
+def shapes(cell, layer):
+    return [polygon for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == LAYER[layer]]
+
+
+def port_box(cell, metal, name):
+    """Bounding box of the pin shape under the port label name."""
+    label = next(label for label in cell.labels
+                 if label.text == name and (label.layer, label.texttype) == LAYER[f"{metal}.pin"])
+    pin = next(polygon for polygon in shapes(cell, f"{metal}.pin")
+               if polygon.contain(label.origin))
+    return pin.bounding_box()
+
+
+def bus_extent(cell, metal, name):
+    """Box of the merged metal in the band of port name, around its label."""
+    (_, low), (_, high) = port_box(cell, metal, name)
+    (left, _), (right, _) = cell.bounding_box()
+    band = gdstk.rectangle((left - 1, low), (right + 1, high))
+    merged = gdstk.boolean(shapes(cell, metal), band, "and")
+    label = next(label for label in cell.labels if label.text == name)
+    found = [polygon for polygon in merged if polygon.contain(label.origin)]
+    assert len(found) == 1
+    return found[0].bounding_box()
 
 
 # ---------------------------------------------------------------------------
@@ -94,6 +121,21 @@ def test_mirror_missing_argument():
         mirror.generate("dut", "nmos", 2.0, 0.13, 2, 2, [8])
 
 
+@pytest.mark.parametrize("outputs", [[1], [8], [2, 4]])
+def test_mirror_source_bus_ends_at_the_outer_source_strips(outputs):
+    cell, _ = make_mirror(reference_units=1, output_units=outputs)
+    (left, low), (right, high) = bus_extent(cell, "Metal1", "S")
+
+    # source strips reach down through the bus, one each side of every unit
+    boxes = [polygon.bounding_box() for polygon in shapes(cell, "Metal1")]
+    strips = [((x0, y0), (x1, y1)) for (x0, y0), (x1, y1) in boxes
+              if x1 - x0 == pytest.approx(row.STRIP) and y0 <= low + 1e-9
+              and y1 >= high - 1e-9]
+    assert len(strips) == 2 + sum(outputs)
+    assert left == pytest.approx(min(box[0][0] for box in strips))
+    assert right == pytest.approx(max(box[1][0] for box in strips))
+
+
 # ---------------------------------------------------------------------------
 # Common-centroid pair
 # ---------------------------------------------------------------------------
@@ -151,6 +193,30 @@ def test_cascode_current_past_contact_limit():
     cascode.generate("dut", 0.3, 0.13, 2, 0.3)
     with pytest.raises(RuleError, match="JMAXCNT"):
         cascode.generate("dut", 0.3, 0.13, 2, 0.301)
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 4, 16])
+def test_cascode_drain_bus_ends_at_the_outer_drain_risers(fingers):
+    cell, _ = cascode.generate("dut", 2.0, 0.13, fingers, 0.2)
+    (left, _), (right, _) = bus_extent(cell, "Metal2", "D")
+
+    # drain risers hold the Via1 cuts of the odd columns
+    centres = [((x0 + x1) / 2, (y0 + y1) / 2)
+               for (x0, y0), (x1, y1) in (via.bounding_box() for via in shapes(cell, "Via1"))]
+    columns = sorted({round(x, 4) for x, _ in centres})
+    drains = [centre for centre in centres if round(centre[0], 4) in columns[1::2]]
+    risers = [polygon.bounding_box() for polygon in shapes(cell, "Metal2")
+              if any(polygon.contain(centre) for centre in drains)]
+    assert len(risers) == len(columns[1::2]) == (fingers + 1) // 2
+    assert left == pytest.approx(min(box[0][0] for box in risers))
+    assert right == pytest.approx(max(box[1][0] for box in risers))
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 4])
+def test_cascode_draws_no_shape_without_area(fingers):
+    # one or two fingers have one drain column, whose bus is as wide as its riser
+    cell, _ = cascode.generate("dut", 2.0, 0.13, fingers, 0.2)
+    assert min(polygon.area() for polygon in cell.polygons) > 0
 
 
 @pytest.mark.parametrize("arguments, error", [
