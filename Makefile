@@ -15,7 +15,8 @@ CONFIGS := signoff/primitives.toml signoff/driver.toml
 
 .PHONY: all install build test signoff pending mirror-mismatch cascode-tran \
         volterra-reference stability-study bias-study sizing driver-model \
-        input-study ripple-full vc-ideal-study compression-study clean
+        input-study ripple-full vc-ideal-study compression-study tolerance-ends \
+        ripple-settle-study clean
 
 all: build
 
@@ -107,8 +108,14 @@ ripple-full: install
 vc-ideal-study: install
 	$(PY) benches/studies/vc_ideal.py
 
+ripple-settle-study: build
+	$(PY) benches/studies/ripple_settle.py
+
 compression-study: build
 	$(PY) benches/studies/compression.py --jobs 4
+
+tolerance-ends: build
+	$(PY) benches/studies/tolerance_ends.py --jobs 4
 
 clean:
 	rm -rf build spec

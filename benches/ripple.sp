@@ -21,6 +21,12 @@
 * period, a whole number of periods of both tones.
 * ---------------------------------------------------------------------------
 
+* Newton tolerance: at the default reltol of 1e-3 each step's unconverged
+* residual under the carrier pumps charge into the VCG net, which the VC
+* filter holds; the 1 MHz case then read 0.66 dB high and the short form
+* 0.01 dB low at tt (supply-ripple model report, section 6.5).
+.options reltol=1e-4
+
 .param iref=150u
 .csparam carrier_hz=2.4e9
 .csparam ripple_hz=114.285714285714e6

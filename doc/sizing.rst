@@ -773,8 +773,10 @@ volterra bench at three input levels, and the ripple bench's short form is
 compared with the full 1 MHz case by ``make ripple-full``; both are given in
 the supply-ripple model report, section 6. The run ``make driver-model`` at
 the chosen sizes gave, at tt, 1 MHz and -20 dBm, 48.56 dBc from the model
-(2.10 s on one core) and 48.72 dBc from the transient (51.2 s), a difference
-of 0.15 dB.
+and 48.09 dBc from the transient (47.6 s), a difference of 0.47 dB, with
+the ripple bench at reltol 1e-4. At ngspice's default tolerance the same
+transient had read 48.72 dBc, 0.66 dB high (supply-ripple model report,
+section 6.5).
 
 7 Schematic form of the stack
 =============================
@@ -923,9 +925,11 @@ the products moved by up to 1.6 dB when the step was halved, and the two
 sides differed by 0.5 dB; at 1e-4 the step halved moves iip3 by 0.011 dB
 and the sides agree within 0.01 dB. Across -25, -20 and -15 dBm the lower
 and upper products rise 3.08 and 3.06 dB a dB, so -20 dBm lies in the
-third-order region. The ripple bench was run once at tt and ff_cold with
-reltol 1e-4 against its default: the sideband moved by +0.01 and +0.02 dB,
-so it keeps the default. These runs were not repeated on other corners.
+third-order region. The ripple bench was first run once at tt and
+ff_cold with reltol 1e-4 against its default, and its short form moved by
++0.01 and +0.02 dB. Its full 1 MHz case, with a record five times as long,
+moved by -0.63 dB, so the ripple bench now runs at reltol 1e-4 as well
+(supply-ripple model report, section 6.5).
 
 8.3 Figures at every corner
 ---------------------------
@@ -1026,9 +1030,11 @@ the extracted netlist.
 
 The sparam bench judges both ends of the IREF tolerance and of LS, so the
 p1db and imd3 benches were run at the same ends to find where their rows
-are worst. The following command runs each bench's own deck at IREF of
-135, 150 and 165 uA and at the short and long end of LS, with LG at its
-short end as in both benches.
+are worst. The study runs each bench's own deck at IREF of 135, 150 and
+165 uA and at the short and long end of LS, with LG at its short end as in
+both benches. The figures below come from the two commands that follow,
+each on the schematic in build/spice, and ``make tolerance-ends`` runs
+both benches in one call.
 
 ::
 

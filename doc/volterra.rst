@@ -216,7 +216,10 @@ transfers within 0.5 dB at 1 and 10 MHz
 The runs were ``make driver-model`` (``python3 -m mbark.volterra.driver
 --corner tt --transient --memoryless`` and the same at ss_hot without
 ``--transient``), at IREF of 150 uA and 1 MHz ripple. Their figures are
-given in the following table.
+given in the following table. The same commands were run again with the
+ripple bench at reltol 1e-4 (section 6.5). The model's figures did not
+change. The transient moved from 48.72 dBc at the default tolerance to
+48.09 dBc, and the model now lies 0.47 dB above it.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +252,7 @@ given in the following table.
      - 1.1895 V and 1.1895 V, 69.60 ohm
      - 1.0696 V and 1.0695 V, 65.07 ohm
    * - transient at 1 MHz, -20 dBm, and its time on one core
-     - 48.72 dBc, 51.2 s (model 2.10 s)
+     - 48.09 dBc, 47.6 s (model 1.19 s)
      -
 
 Shares are magnitudes of phasors, so they do not add to one. In the cascode
@@ -287,7 +290,9 @@ its steady ripple: from AC runs of VDD to VCG at DC and at the ripple
 (gain H0, and |H| at angle theta), the phase phi solves
 tan(phi) = |H| sin(theta) / (H0 - |H| cos(theta)), so that the operating
 point at the first instant equals the steady state there. The faster bias
-poles settle in the 150 ns of settle_s. On the stand-in cells of
+poles settle in the 150 ns of settle_s. The transient runs at reltol 1e-4,
+because at ngspice's default of 1e-3 the full 1 MHz case reads 0.66 dB high
+(section 6.5). On the stand-in cells of
 ``tests/cases/ripple`` (a B-source stage with a 0.55 us filter on its
 cascode gate), at 1 MHz ripple, the following figures were measured by
 ``pytest tests/test_ripple.py``.
@@ -309,8 +314,9 @@ cascode gate), at 1 MHz ripple, the following figures were measured by
      - 53.34 dBc
 
 On the driver at tt and the chosen sizes, at the short form of section 6.2
-(47.81 dBc), the step halved moved the sideband by 0.05 dB (47.86 dBc) and
-the settling doubled by 0.02 dB (47.82 dBc), one run each.
+(47.816 dBc), the step halved moved the sideband by 0.002 dB (47.814 dBc)
+and the settling doubled by less than 0.001 dB (47.816 dBc), one run each
+of ``make ripple-settle-study``.
 
 6.2 Short form
 --------------
@@ -364,41 +370,56 @@ at each frequency) is given in the following table.
 
 Between 1.2 and about 100 MHz the M1 gate path, through RB against CIN and
 the testbench reference's output capacitance, lifts the sideband by up to
-8 dB; above it the gate path falls again. The attempts, each with its
-``make ripple-full`` run, are given in the following table.
+8 dB; above it the gate path falls again. The attempts are given in the
+following table. Each was first run by ``make ripple-full`` at ngspice's
+default reltol of 1e-3, and again at the bench's reltol of 1e-4
+(section 6.5) by ``python3 -m mbark.driver.ripple_full --short-hz`` with
+the attempt's ripple. The 80 MHz attempt was not run again.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - Model against 1 MHz, tt / ss_hot
-     - Transient against 1 MHz, tt / ss_hot
+     - Transient against 1 MHz at reltol 1e-3, tt / ss_hot
+     - Transient against 1 MHz at reltol 1e-4, tt / ss_hot
      - State
    * - 80 MHz, chosen on the earlier sizes (choke 2.2 nH, COUT 31 um, CIN 4 units)
      - -0.39 / +0.33 dB there; -1.53 / -0.67 dB at the chosen sizes
      - -0.86 / +0.21 dB there
+     - not run
      - refused at the chosen sizes
    * - 109.09 MHz (2.4 GHz / 22)
      - -0.34 / +0.33 dB
      - -1.07 / -0.09 dB
-     - refused, tt beyond 1 dB
+     - -0.44 / +0.15 dB
+     - refused at 1e-3, tt beyond 1 dB
    * - 114.29 MHz (2.4 GHz / 21)
      - -0.18 / +0.46 dB
      - -0.91 / +0.04 dB
+     - -0.28 / +0.28 dB
      - chosen
    * - 120 MHz (2.4 GHz / 20)
      - -0.02 / +0.60 dB
      - -0.77 / +0.16 dB
+     - -0.11 / +0.41 dB
      - refused, ss_hot model beyond 0.5 dB
 
-The bench runs at 114.29 MHz (21 carrier periods, a record of 8.75 ns).
-``make ripple-full`` printed, on this revision: tt, short 47.81 dBc, full
-48.72 dBc, difference -0.91 dB; ss_hot, short 48.52 dBc, full 48.49 dBc,
-difference +0.04 dB; both met within 1 dB, the tt case by 0.09 dB only. At
-ff_cold the short form reads 46.88 dBc against 48.60 dBc at 1 MHz (one run
-each of the bench at ff_cold), 1.72 dB low, on the side of the row; the
-model reads 0.97 dB low there. One run of the short form takes 9.6 s on one
-core, and of the full case about 55 s.
+At 1e-4 the 109.09 MHz attempt meets both conditions as well. The bench
+keeps 114.29 MHz (21 carrier periods, a record of 8.75 ns), whose
+transient lies closer to the full case at the worse of the two corners
+(0.28 against 0.44 dB).
+
+``make ripple-full`` printed the following on this revision. At tt the
+short form read 47.816 dBc and the full case 48.091 dBc, a difference of
+-0.276 dB. At ss_hot the short form read 48.581 dBc and the full case
+48.298 dBc, a difference of +0.283 dB. Both are met within 1 dB. At
+ff_cold the short form reads 46.907 dBc against 47.849 dBc at 1 MHz
+(``python3 -m mbark.driver.ripple_full --corners ff_cold``), 0.94 dB low,
+on the side of the row. The model reads 0.97 dB low there. One run of the
+short form took 9.6 s on one core and of the full case about 55 s, both
+measured at reltol 1e-3. At 1e-4 the short form takes 14 % more Newton
+iterations (section 6.5).
 
 6.3 Volterra bench
 ------------------
@@ -407,7 +428,8 @@ The command bench ``volterra`` (``mbark/volterra/bench.py``) models the
 driver from signoff's netlist and header, runs the ripple bench's short
 form at -30, -25 and -20 dBm, and runs the reference stage of section 3 at
 the same levels. ``signoff sim signoff/driver.toml volterra --corner tt
---schematic`` printed the following on this revision, in 33.7 s on one core.
+--schematic`` printed the following on this revision, with the ripple bench
+at reltol 1e-4, in 30.4 s on the shared machine (54.3 s of processor time).
 
 .. list-table::
    :header-rows: 1
@@ -418,16 +440,16 @@ the same levels. ``signoff sim signoff/driver.toml volterra --corner tt
      - Error
    * - driver, -30 dBm
      - 48.384 dBc
-     - 47.927 dBc
-     - 0.458 dB
+     - 47.889 dBc
+     - 0.495 dB
    * - driver, -25 dBm
      - 48.384 dBc
-     - 47.900 dBc
-     - 0.484 dB
+     - 47.863 dBc
+     - 0.521 dB
    * - driver, -20 dBm
      - 48.384 dBc
-     - 47.807 dBc
-     - 0.578 dB
+     - 47.816 dBc
+     - 0.569 dB
    * - reference, -30 dBm
      - 45.619 dBc
      - 45.697 dBc
@@ -441,9 +463,11 @@ the same levels. ``signoff sim signoff/driver.toml volterra --corner tt
      - 45.710 dBc
      - 0.091 dB
 
-error_db is 0.578 dB (row volterra_agreement, at most 3 dB), slope_db_per_db
-is 1.012 (row sideband_slope, 0.7 to 1.3) and reference_error_db is 0.091 dB
-(row volterra_reference, at most 3 dB). The fault entry of
+error_db is 0.569 dB (row volterra_agreement, at most 3 dB), slope_db_per_db
+is 1.005 (row sideband_slope, 0.7 to 1.3) and reference_error_db is 0.091 dB
+(row volterra_reference, at most 3 dB). At the bench's earlier default
+tolerance the driver's transients had read 47.927, 47.900 and 47.807 dBc,
+with error_db of 0.578 dB and slope_db_per_db of 1.012. The fault entry of
 ``signoff/driver.toml`` plants ``tests/faults/gmo11_dropped.patch`` in a copy
 and reruns the bench; ``signoff run`` reported it caught, with
 reference_error_db of 16.24 dB.
@@ -454,7 +478,8 @@ reference_error_db of 16.24 dB.
 ``make vc-ideal-study`` (``benches/studies/vc_ideal.py``) runs the model and
 the ripple bench at tt on the tile as built and with VCG held at its
 operating point (0.8328 V) by an ideal source, a study edit that is not in
-the tile. Its figures on this revision are given in the following table.
+the tile. Its figures on this revision, with the bench at reltol 1e-4, are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -466,26 +491,189 @@ the tile. Its figures on this revision are given in the following table.
      - M2 gate path share
    * - as built, 1 MHz
      - 48.565 dBc
-     - 48.717 dBc
-     - -0.153 dB
+     - 48.091 dBc
+     - +0.473 dB
      - 0.243
    * - as built, 114.29 MHz
      - 48.384 dBc
-     - 47.807 dBc
-     - +0.578 dB
+     - 47.816 dBc
+     - +0.569 dB
      - 0.265
    * - VCG held, 1 MHz
      - 49.516 dBc
-     - 48.887 dBc
-     - +0.629 dB
+     - 48.597 dBc
+     - +0.919 dB
      - 0.000
    * - VCG held, 114.29 MHz
      - 49.150 dBc
-     - 48.395 dBc
-     - +0.755 dB
+     - 48.350 dBc
+     - +0.800 dB
      - 0.001
 
-The model tracks both within 1 dB, as finding 2.6 of the design review asks.
-Holding VCG raises the transient sideband by only 0.17 dB at 1 MHz while the
-model moves by 0.95 dB, so the model weighs the M2 gate path somewhat more
-than the transient shows.
+The model tracks both within 1 dB, as finding 2.6 of the design review asks,
+the held tile at 1 MHz by 0.08 dB only. Holding VCG raises the transient
+sideband by 0.51 dB at 1 MHz while the model moves by 0.95 dB, so the model
+weighs the M2 gate path somewhat more than the transient shows. The earlier
+run of the study, with the bench at reltol 1e-3, read 48.717 and 48.887 dBc
+at 1 MHz as built and held, and 47.807 and 48.395 dBc at 114.29 MHz.
+
+6.5 Full case against a settled run
+-----------------------------------
+
+The phase start of section 6.1 sets one state, the charge of the VC filter,
+so the full 1 MHz case was checked against runs that start the ripple at
+phase 0 and settle plainly for 2.5 or 4 us, five and eight time constants
+of the filter. ``make ripple-settle-study``
+(``benches/studies/ripple_settle.py``) runs the bench's own deck on the
+built schematic both ways at tt, 1 MHz, -20 dBm and 50 mV, at three Newton
+tolerances, and writes the VC branch and bias nodes beside the record. Its
+figures on this revision are given in the following table. The larger
+sideband is the upper one in every run. VCG less VC is the mean over the
+record, which is near zero in the circuit because no DC current flows
+through the VC filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start, settling
+     - reltol
+     - Upper sideband
+     - Lower sideband
+     - Carrier
+     - VCG less VC
+     - Newton iterations
+   * - phase start, 150 ns
+     - 1e-3
+     - 48.717 dBc
+     - 54.241 dBc
+     - -8.540 dBm
+     - +5.258 mV
+     - 457845
+   * - phase start, 150 ns (the bench)
+     - 1e-4
+     - 48.091 dBc
+     - 55.872 dBc
+     - -8.575 dBm
+     - +0.405 mV
+     - 505054
+   * - phase start, 150 ns
+     - 1e-5
+     - 48.059 dBc
+     - 56.086 dBc
+     - -8.574 dBm
+     - +0.065 mV
+     - 536163
+   * - phase 0, 2.5 us
+     - 1e-3
+     - 48.292 dBc
+     - 56.795 dBc
+     - -8.526 dBm
+     - +9.699 mV
+     - 1378155
+   * - phase 0, 2.5 us
+     - 1e-4
+     - 48.021 dBc
+     - 55.842 dBc
+     - -8.572 dBm
+     - +0.496 mV
+     - 1537810
+   * - phase 0, 4 us
+     - 1e-4
+     - 48.155 dBc
+     - 56.233 dBc
+     - -8.568 dBm
+     - +0.599 mV
+     - 2195840
+   * - phase 0, 2.5 us
+     - 1e-5
+     - 48.061 dBc
+     - 56.050 dBc
+     - -8.574 dBm
+     - +0.014 mV
+     - 1631066
+
+The same run read every settled record over each whole ripple period that
+starts a multiple of 0.25 us after 1 us. The spread of the larger sideband
+over those windows, and the carrier's drift from the first window to the
+last, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling, reltol
+     - Windows
+     - Sideband
+     - Mean
+     - Carrier drift
+   * - 2.5 us, 1e-3
+     - 7
+     - 48.272 to 48.680 dBc
+     - 48.362 dBc
+     - +0.0018 dB/us
+   * - 2.5 us, 1e-4
+     - 7
+     - 47.992 to 48.107 dBc
+     - 48.046 dBc
+     - +0.0015 dB/us
+   * - 4 us, 1e-4
+     - 13
+     - 47.963 to 48.188 dBc
+     - 48.069 dBc
+     - +0.0021 dB/us
+   * - 2.5 us, 1e-5
+     - 7
+     - 48.058 to 48.062 dBc
+     - 48.061 dBc
+     - 0.0000 dB/us
+
+The phase start is sound. At reltol 1e-5 the bench reads 48.059 dBc against
+48.061 dBc from the run settled for 2.5 us. At the record's start its nodes
+lie within 0.12 mV of the settled run's at the same ripple phase (VCG
++0.113 mV, the middle node of the VC filter +0.058 mV, and VC, IREF, the
+gate of M1 and the reference's cascode gate within 0.01 mV).
+
+The error of the full case was the Newton tolerance, as in the imd3 bench
+(sizing report, section 8.2). At ngspice's default reltol of 1e-3 each
+step's unconverged residual under the carrier pumps charge into VCG, which
+the filter holds. Over the bench's record VCG rose from 1.9 to 8.5 mV above
+the settled run at 1e-5, and after 2.5 us of settling it rested 9.7 mV
+above VC. The upper sideband then read 0.66 dB high against the run at
+1e-5 and the carrier 0.03 dB high. With the carrier removed (rf_dbm of
+-150) at the same tolerance, VCG ended the record within 0.01 mV of the
+settled run. Settling longer does not mend the default tolerance, because
+the error stays in VCG. The run settled for 2.5 us read 48.292 dBc, and its
+windows spread over 0.41 dB.
+
+At 1e-4 the residual is much smaller (VCG 0.5 to 0.6 mV above VC in the
+settled runs, against 9.7 mV), but it builds over microseconds. The carrier
+of a settled run rises by about 0.002 dB a microsecond, so one period read
+48.021 dBc after 2.5 us and 48.155 dBc after 4 us, and the windows of the
+longer run spread over 0.225 dB about 48.069 dBc. The bench's record ends
+1.15 us after the operating point, before much of the residual has built
+up (VCG +0.26 mV at the record's start and +0.51 mV at its end against the
+run at 1e-5).
+
+The bench therefore runs at reltol 1e-4, as the imd3 bench does. The full
+case then reads 48.091 dBc at tt, 0.032 dB above the bench at 1e-5 and
+0.030 dB above the run settled at 1e-5, and within 0.07 dB of both settled
+runs at 1e-4. At ss_hot it reads 48.298 dBc against 48.261 dBc at 1e-5.
+Reltol 1e-5 would add 6 % of Newton iterations in the full case and was not
+taken.
+
+The short form moved by +0.009 dB at tt (47.807 to 47.816 dBc) and by
++0.060 dB at ss_hot (48.521 to 48.581 dBc). Its transient takes 14 % more
+Newton iterations at tt (69408 against 61047) and 16 % more at ss_hot
+(69107 against 59463), over the same 24395 time points. Three timed runs of
+each (``benches/studies/ripple_settle.py --jobs 1`` with the four short
+cases) took 5.5 to 7.0 s against 5.0 to 6.0 s at tt and 5.4 to 8.2 s
+against 4.9 to 6.5 s at ss_hot on the shared machine, too scattered to give
+the cost more closely than the iteration count.
+
+Against the corrected full case the short form lies 0.276 dB below it at tt
+and 0.283 dB above it at ss_hot (section 6.2). At ff_cold it lies 0.94 dB
+below the full case, which read 47.849 dBc at 1e-4 and 47.906 dBc at 1e-5
+(``benches/studies/ripple_settle.py --cases "bench, ff_cold" "bench,
+ff_cold, reltol 1e-5"``). The model of section 5 lies 0.473 dB above the
+full case at tt (48.565 against 48.091 dBc) and 0.369 dB above it at ss_hot
+(48.667 against 48.298 dBc), where at the default tolerance it had lain
+0.15 dB below it at tt.

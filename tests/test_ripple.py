@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 import shutil
 import types
 
@@ -188,6 +189,12 @@ def test_phase_start_against_a_settled_record(tmp_path, standin_base):
     assert abs(standin(tmp_path, settle_s=4e-6) - standin_base) < 0.2
 
 
+def test_bench_runs_at_reltol_1e_4():
+    # at the default 1e-3 the full 1 MHz case read 0.6 dB high
+    found = re.findall(r"^\.options (.*)$", benches.ripple_body(), re.M)
+    assert found == ["reltol=1e-4"]
+
+
 def test_record_without_the_phase_start_is_off(tmp_path, standin_base, monkeypatch):
     # the same deck with the ripple started at phase 0 misses the settled
     # record by over 1 dB at 150 ns, so the test above can fail
@@ -217,3 +224,16 @@ def test_short_form_agreement_in_both_orders(short, full, met):
 def test_short_form_agreement_refuses_a_missing_figure(value):
     with pytest.raises(ValueError):
         ripple_full.agree(47.0, value)
+
+
+@pytest.mark.parametrize("form, short_hz, settings", [
+    ("short", None, {}), ("short", 109.090909e6, {"ripple_hz": 109.090909e6}),
+    ("full", 109.090909e6, {"ripple_hz": 1e6})])
+def test_full_case_runs_the_short_form_asked_for(tmp_path, monkeypatch, form, short_hz,
+                                                 settings):
+    seen = []
+    amplitudes = {"carrier": 1.0, "upper": 1e-3, "lower": 2e-3, "ripple": 0.05}
+    monkeypatch.setattr(ripple_full.benches, "ripple",
+                        lambda *arguments: seen.append(arguments[-1]) or amplitudes)
+    found = ripple_full.one("tt", form, tmp_path, (), short_hz)
+    assert seen == [settings] and found["sideband_dbc"] == pytest.approx(53.979400)

@@ -150,7 +150,9 @@ following make targets.
 | `make driver-model`    | Volterra model of the driver at tt and ss_hot, against a transient at tt |
 | `make ripple-full`     | ripple bench at 1 MHz against its short form at tt and ss_hot, within 1 dB |
 | `make vc-ideal-study`  | model and ripple bench with the cascode gate held ideal and as built |
+| `make ripple-settle-study` | the ripple bench's 1 MHz case with its phase start against plainly settled runs, at three Newton tolerances |
 | `make compression-study` | p1db and imd3 benches with settling, step, record, levels and tolerance changed one at a time |
+| `make tolerance-ends`  | p1db and imd3 benches at both ends of IREF and LS, and the end where each row is worst |
 
 ## 6 Repository
 
