@@ -11,6 +11,8 @@ import subprocess
 import tempfile
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|Timestep too small|"
+                   r"simulation\(s\) aborted")
 
 
 class SpiceError(RuntimeError):
@@ -62,6 +64,8 @@ def _run(deck, wanted, folder, files):
     problems = [name for name in wanted
                 if name not in figures or not math.isfinite(figures[name])]
     problems += [name for name in files if not (folder / name).is_file()]
+    problems += [line.strip() for line in (result.stdout + result.stderr).splitlines()
+                 if ERROR.search(line)]
     if result.returncode != 0 or problems:
         tail = (result.stdout + result.stderr)[-3000:]
         raise SpiceError(f"ngspice exited {result.returncode}, missing "

@@ -12,6 +12,7 @@ import sys
 import numpy as np
 import pytest
 
+from mbark import ngspice
 from mbark.measure import coherent, p1db, stress
 from mbark.driver import benches, corners
 
@@ -373,14 +374,14 @@ def test_level_with_every_node_refused(tmp_path):
                               "stand-in, every node")
 
 
-def test_run_without_a_save_list_writes_no_level(tmp_path):
+def test_run_without_a_save_list_fails(tmp_path):
     text = benches.p1db_body(levels=[-30, -13, -12])
     assert text.count("p1db.py --saves`") == 1
     text = text.replace("p1db.py --saves`", "p1db.py --saves nowhere`")
-    with pytest.raises(coherent.RecordError, match="0 raw files"):
+    with pytest.raises(ngspice.SpiceError, match="Error: p1db.py --saves gave no list"):
         benches.run_p1db_text(text, STANDIN_HEADER, CASES / "standin.spice", tmp_path,
                               "stand-in, no list")
-    assert "Error: p1db.py --saves gave no list" in (tmp_path / "run.log").read_text()
+    assert not list(tmp_path.glob("p1db_*.raw"))
 
 
 def test_save_list_command(standin_run, tmp_path):
