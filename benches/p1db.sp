@@ -9,8 +9,8 @@
 * p1db_<n>.raw holds the source, the load and the nets of every transistor
 * of the tile over the level's record, and p1db.py reads the files. The
 * list of nets comes from p1db.py --saves, which reads the run's cells, so
-* that a level keeps about 20 of the deck's 200 vectors. A run folder with
-* no list writes no record, and the run fails.
+* that a level keeps 14 of the 208 vectors of the schematic's deck. A run
+* with no list writes no record, and the run fails.
 *
 * Levels: -30 dBm gives the small-signal gain; 1 dB steps from -13 to
 * -2 dBm bracket both 0 dBm out (near -11.5 dBm in) and the 1 dB compression

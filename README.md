@@ -81,11 +81,11 @@ times are given in the following table.
 
 | Step     | 8 cores | 2 cores | Run                                      |
 |----------|---------|---------|------------------------------------------|
-| install  | 23 s    | 22 s    | `.ci/run` on a clean clone of 450f719    |
-| test     | 90 s    | 85 s    | same runs                                |
-| build    | 8 s     | 6 s     | same runs                                |
-| signoff  | 398 s   | 1400 s  | same runs, both configurations           |
-| total    | 519 s   | 1513 s  | same runs                                |
+| install  | 27 s    | 22 s    | `.ci/run` on a clean clone of 6014a85    |
+| test     | 98 s    | 90 s    | same runs                                |
+| build    | 7 s     | 5 s     | same runs                                |
+| signoff  | 383 s   | 1488 s  | same runs, both configurations           |
+| total    | 515 s   | 1605 s  | same runs                                |
 
 The 2-core run was limited with `taskset -c 0,1`.
 
@@ -98,27 +98,37 @@ timed alone on one core at tt.
 |----------|----------------------------------------------|---------|----------------------|
 | sparam   | 3 corners, and 40 mismatch samples at 1.08 V at each corner (row s21_yield) | op and two AC sweeps of 191 points at each of 8 conditions | 0.6 s |
 | supply   | 3 corners at -40 C and 85 C, at their own supply and at 1.08 V | op at 2 IREF ends | 0.2 s |
-| ripple   | 3 corners, and 40 mismatch samples at 1.08 V at each corner (row sideband_yield) | two AC points, 159 ns transient at 64 points a carrier period | 9.6 s |
-| p1db     | 3 corners, tt and ff_cold again at 1.08 V (row op1db), and 40 mismatch samples at 1.08 V at each corner (row op1db_yield) | 13 levels, each an op and a 7.5 ns transient at 64 points a carrier period | 10.2 s |
-| imd3     | 3 corners (stretch row iip3)                  | 2 us two-tone transient at 64 points a period, reltol 1e-4 | 148 s |
-| volterra | tt, and once more under the gmo11 fault      | model, 3 driver and 3 reference-stage transients | 33.7 s |
+| ripple   | 3 corners, and 40 mismatch samples at 1.08 V at each corner (row sideband_yield) | two AC points, 159 ns transient at 64 points a carrier period, reltol 1e-4 | 12.2 to 13.2 s |
+| p1db     | 3 corners, tt and ff_cold again at 1.08 V (row op1db), and 40 mismatch samples at 1.08 V at each corner (row op1db_yield) | 13 levels, each an op and a 7.5 ns transient at 64 points a carrier period, IREF 135 uA, LS_max | 8.1 to 8.5 s |
+| imd3     | 3 corners (stretch row iip3)                  | 2 us two-tone transient at 64 points a period, reltol 1e-4, IREF 165 uA, LS_min | 171 s |
+| volterra | tt, and once more under the gmo11 fault      | model, 3 driver and 3 reference-stage transients | 50.5 s |
 
-The 123 ripple runs come to about 20 core-minutes, the 125 p1db runs to
-about 21, the 3 imd3 runs to about 7, and the other benches to about 2.
+The 123 ripple runs come to about 26 core-minutes, the 125 p1db runs to
+about 17, the 3 imd3 runs to about 9, and the other benches to about 3.
 The levers used are the ripple bench's short form (114.29 MHz, a record of
 8.75 ns after 150 ns of settling, supply-ripple model report, section 6.2)
 and the p1db bench's record of 2.5 ns after 5 ns a level, which the
-accuracy runs of the driver sizing report, section 8.2, allow. The p1db and
-imd3 times are from `benches.p1db` and `benches.imd3` at tt on 450f719
-under `taskset -c 3`; under `taskset -c 7` the same runs took 10.9 and
-168 s, and in `signoff sim` with three imd3 runs at once about 100 s each,
-so the machine's speed varies by about half. The sparam and supply times
-are from `benches.sparam` and
-`benches.supply` at tt under `taskset -c 7`, the ripple time from one run of
-the bench at tt under `taskset -c 7`, and the volterra time from
-`signoff sim signoff/driver.toml volterra --corner tt --schematic` under
-`taskset -c 6`. The full 1 MHz ripple case (`make ripple-full`) took about
-55 s a run with four runs sharing the cores.
+accuracy runs of the driver sizing report, section 8.2, allow. The ripple,
+p1db and imd3 times are from `benches.ripple`, `benches.p1db` and
+`benches.imd3` at tt on 6014a85, the first two under `taskset -c 7` (three
+ripple runs and two p1db runs) and imd3 under `taskset -c 6`, while the
+2-core CI run used cores 0 and 1. In the same hour the ripple bench at
+ngspice's default tolerance took 11.1 and 12.0 s on core 7, so reltol 1e-4
+costs it about 8 %. The same benches took 9.6, 10.2 and 148 s on 450f719,
+so the machine's speed varies by up to a quarter from hour to hour. The
+volterra time is from `signoff sim signoff/driver.toml volterra --corner tt
+--schematic` under `taskset -c 7` on 6014a85, and the sparam and supply
+times from `benches.sparam` and `benches.supply` at tt under
+`taskset -c 7`, measured before 450f719 and not again. The full 1 MHz ripple case (`make ripple-full`)
+took about 55 s a run with four runs sharing the cores, at the default
+tolerance.
+
+Each p1db level writes only the traces that its post script reads (the
+source, the load and the nets of the tile's transistors), 14 of the 208
+vectors of the schematic's deck.
+The build folder of one CI run held 1.2 GB on a9abee7, 1.1 GB of it the
+p1db records, and 221 MB on 6014a85, 90 MB of it the p1db records (`du -sh`
+of the clean clones' `build` after `.ci/run`).
 
 The driver's benches will run on extracted netlists, where Magic gives every
 finger of the cascode stack its own device. The measured cost of that is
