@@ -64,12 +64,12 @@ def _run(deck, wanted, folder, files):
     problems = [name for name in wanted
                 if name not in figures or not math.isfinite(figures[name])]
     problems += [name for name in files if not (folder / name).is_file()]
-    problems += [line.strip() for line in (result.stdout + result.stderr).splitlines()
-                 if ERROR.search(line)]
-    if result.returncode != 0 or problems:
+    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
+              if ERROR.search(line)]
+    if result.returncode != 0 or problems or errors:
         tail = (result.stdout + result.stderr)[-3000:]
-        raise SpiceError(f"ngspice exited {result.returncode}, missing "
-                         f"{problems[:5]}:\n{tail}")
+        raise SpiceError(f"ngspice exited {result.returncode}, missing {problems[:5]}, "
+                         f"error lines {errors[:3]}:\n{tail}")
     return figures, {name: (folder / name).read_text() for name in files}
 
 
