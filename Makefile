@@ -16,7 +16,7 @@ CONFIGS := signoff/primitives.toml signoff/driver.toml
 .PHONY: all install build test signoff pending mirror-mismatch cascode-tran \
         volterra-reference stability-study bias-study sizing driver-model \
         input-study ripple-full vc-ideal-study compression-study tolerance-ends \
-        ripple-settle-study clean
+        ripple-settle-study pictures clean
 
 all: build
 
@@ -116,6 +116,14 @@ compression-study: build
 
 tolerance-ends: build
 	$(PY) benches/studies/tolerance_ends.py --jobs 4
+
+# ---------------------------------------------------------------------------
+# Pictures of the datasheets, generated from the GDS
+# ---------------------------------------------------------------------------
+
+pictures: build
+	klayout -zz -rd gds=build/gds/cascode_s320r4.gds -rd out=doc/cascode_s320r4.png \
+	    -rd width=1000 -rd height=330 -r scripts/render_gds.py
 
 clean:
 	rm -rf build spec

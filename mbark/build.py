@@ -12,7 +12,7 @@ import tomllib
 
 import gdstk
 
-from mbark.primitives import (cascode, centroid_pair, cmim_array, guard_ring,
+from mbark.primitives import (bond_pad, cascode, centroid_pair, cmim_array, guard_ring,
                               kit_reference, mirror, mos, rppd)
 
 GENERATORS = {
@@ -23,6 +23,7 @@ GENERATORS = {
     "guard_ring":    guard_ring.generate,
     "cmim_array":    cmim_array.generate,
     "rppd":          rppd.generate,
+    "bond_pad":      bond_pad.generate,
     "kit_reference": kit_reference.generate,
     "kit_cmim":      kit_reference.generate_cmim,
 }

@@ -2,7 +2,7 @@
 # tech.py  SG13G2 layers and rule values used by the generators
 # ---------------------------------------------------------------------------
 #
-# Rule values are those of the SG13G2 Layout Rules (Rev. 0.4), sections 5
+# Rule values are those of the SG13G2 Layout Rules (Rev. 0.4), sections 5, 6.9
 # and 7.2.2, and current limits are those of the SG13G2 Process
 # Specification (Rev. 1.2), section 2.15, both read in place under
 # $PDK_ROOT/ihp-sg13g2/libs.doc/doc. Lengths are in um, currents in mA.
@@ -44,6 +44,11 @@ LAYER = {
     "TopMetal1":    (126, 0),
     "TopMetal1.pin":  (126, 2),
     "TopMetal1.text": (126, 25),
+    "TopMetal2":    (134, 0),
+    "TopMetal2.pin":  (134, 2),
+    "TopMetal2.text": (134, 25),
+    "Passiv":       (9, 0),
+    "dfpad":        (41, 0),
     "PolyRes":      (128, 0),
     "Vmim":         (129, 0),
     "TEXT":         (63, 0),
@@ -157,6 +162,17 @@ RULE = {
     "TV1.d":  0.42,
     "TM1.a":  1.64,
     "TM1.b":  1.64,
+
+    # 5.25, 5.27 TopMetal2, Passiv
+    "TM2.a":  2.00,
+    "TM2.b":  2.00,
+    "Pas.a":  2.10,
+    "Pas.b":  3.50,
+    "Pas.c":  2.10,
+
+    # 6.9 Pad
+    "Pad.aR": 30.0,
+    "Pad.a1": 150.0,
 
     # 6.3 Rppd
     "Rppd.a": 0.50,

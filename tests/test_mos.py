@@ -164,7 +164,7 @@ def test_netlist_models():
 # ---------------------------------------------------------------------------
 
 METALS = {metal: (LAYER[f"{metal}.pin"], LAYER[f"{metal}.text"])
-          for metal in ("Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1")}
+          for metal in ("Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1", "TopMetal2")}
 
 
 def labels_on_metal(cell):

@@ -11,7 +11,7 @@ import sys
 import pytest
 from spicelib import SpiceEditor
 
-from mbark import ngspice
+from mbark import build, ngspice
 from mbark.driver import netlist
 from mbark.primitives import rppd
 
@@ -173,13 +173,31 @@ def test_fingers_follow_sizes(editor, sizes):
     assert stack / mirror == sizes["stack"]["fingers"] / sizes["mirror"]["fingers"]
 
 
-@pytest.mark.parametrize("table, step", [("stack", 1), ("stack", -1), ("mirror", 1),
+# the stack moves by whole rows, one finger pair a row
+@pytest.mark.parametrize("table, step", [("stack", 4), ("stack", -4), ("mirror", 1),
                                          ("mirror", -1), ("vc_copy", 1)])
 def test_finger_count_follows_a_change(tmp_path, table, step):
     sizes = netlist.load()
+    assert sizes["stack"]["rows"] == 4
     sizes[table]["fingers"] += step
     changed = parse(netlist.netlist(sizes), tmp_path)
     assert pairs(changed, table)[0] == sizes[table]["fingers"]
+
+
+@pytest.mark.parametrize("step", [1, -1])
+def test_stack_fingers_split_evenly_into_rows(step):
+    sizes = netlist.load()
+    sizes["stack"]["fingers"] += step
+    with pytest.raises(ValueError, match="split evenly"):
+        netlist.netlist(sizes)
+
+
+def test_library_holds_the_driver_stack(sizes):
+    keys = ("width", "length", "fingers", "current_ma", "rows", "middle")
+    wanted = {key: sizes["stack"][key] for key in keys}
+    found = [entry for entry in build.load() if entry["generator"] == "cascode"
+             and {key: entry.get(key) for key in keys} == wanted]
+    assert len(found) == 1
 
 
 # ---------------------------------------------------------------------------

@@ -114,3 +114,11 @@ def test_command_fails_on_missing_netlist(cases, gds, capsys):
 def test_command_fails_on_missing_gds(cases, gds, capsys):
     (gds / "kit.gds").unlink()
     assert run(cases, gds) == 1
+
+
+def test_area_of_an_empty_cell_raises(tmp_path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.new_cell("blank")
+    library.write_gds(tmp_path / "blank.gds")
+    with pytest.raises(ValueError, match="empty"):
+        pcell.bounding_area(tmp_path / "blank.gds", "blank")

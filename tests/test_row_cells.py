@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import gdstk
+import klayout.db as db
 import pytest
 
 from mbark import build
-from mbark.checks import spice
+from mbark.checks import geometry, spice
 from mbark.primitives import cascode, centroid_pair, guard_ring, mirror, row
 from mbark.tech import LAYER, RuleError
 
@@ -184,9 +185,9 @@ def test_cascode_largest_size_covers_the_driver():
 
 
 def test_cascode_middle_diffusion_limit():
-    cascode.generate("dut", 1.0, 0.13, 2, 0.1, middle=0.18)
+    cascode.generate("dut", 1.0, 0.13, 2, 0.1, middle_width=0.18)
     with pytest.raises(RuleError, match="Gat.b"):
-        cascode.generate("dut", 1.0, 0.13, 2, 0.1, middle=0.175)
+        cascode.generate("dut", 1.0, 0.13, 2, 0.1, middle_width=0.175)
 
 
 def test_cascode_current_past_contact_limit():
@@ -229,6 +230,157 @@ def test_cascode_draws_no_shape_without_area(fingers):
 def test_cascode_garbled_or_missing_argument(arguments, error):
     with pytest.raises(error):
         cascode.generate(*arguments)
+
+
+def make_cascode(**changes):
+    arguments = dict(name="dut", width=2.0, length=0.13, fingers=8, current_ma=0.4,
+                     rows=2)
+    arguments.update(changes)
+    return cascode.generate(**arguments)
+
+
+def read_back(cell, folder):
+    """Merged regions of the drawn layers and the Metal1 port points, from GDS."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = folder / f"{cell.name}.gds"
+    library.write_gds(path)
+    layout = geometry.load(path)
+    top = geometry.find_cell(layout, cell.name)
+    layers = {name: geometry.region(layout, top, name).merged()
+              for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2",
+                           "Metal3")}
+    return layers, dict(geometry.labels(layout, top, "Metal1"))
+
+
+def gate_combs(layers):
+    """The rows' diffusion and their lower (G1) and upper (G2) gate combs."""
+    poly = layers["GatPoly"]
+    activ = layers["Activ"].interacting(poly)
+    lower, upper = db.Region(), db.Region()
+    for diffusion in activ.each():
+        low, high = sorted(poly.interacting(db.Region(diffusion)).each(),
+                           key=lambda comb: comb.bbox().bottom)
+        lower.insert(low)
+        upper.insert(high)
+    return activ, lower, upper
+
+
+def middle_diffusions(layers):
+    """Diffusion between a G1 gate and a G2 gate, the middle nodes."""
+    activ, lower, upper = gate_combs(layers)
+    return (activ - layers["GatPoly"]).interacting(lower).interacting(upper)
+
+
+@pytest.mark.parametrize("changes, error, match", [
+    ({"fingers": 10, "rows": 3}, ValueError, "evenly"),
+    ({"rows": 0}, ValueError, "at least 1"),
+    ({"fingers": 4, "rows": 5}, ValueError, "more than"),
+    ({"middle": "shared"}, ValueError, "middle must"),
+    ({"rows": 2.0}, TypeError, "whole number"),
+    ({"rows": "2"}, TypeError, "whole number"),
+    ({"middle": "strapped", "middle_width": 0.38}, ValueError, "middle_width"),
+])
+def test_cascode_refuses_rows_or_middle(changes, error, match):
+    with pytest.raises(error, match=match):
+        make_cascode(**changes)
+
+
+@pytest.mark.parametrize("changes", [
+    {"fingers": 9, "rows": 3},                          # even split
+    {"fingers": 4, "rows": 4},                          # a finger pair a row
+    {"fingers": 4, "rows": 4, "middle": "strapped"},
+    {"rows": 1, "middle": "strapped"},                  # one row
+])
+def test_cascode_rows_at_the_limit(changes):
+    cell, _ = make_cascode(**changes)
+
+    # gates plus two bars a row
+    fingers, rows = changes.get("fingers", 8), changes["rows"]
+    assert len(shapes(cell, "GatPoly")) == 2 * fingers + 2 * rows
+
+
+@pytest.mark.parametrize("width, fingers, rows, current_ma", [
+    (1.0, 8, 2, 0.4),
+    (2.0, 48, 3, 2.0),
+    (2.0, 4, 1, 0.2),
+])
+def test_cascode_strapped_middles_join_on_metal3(tmp_path, width, fingers, rows,
+                                                 current_ma):
+    cell, _ = make_cascode(width=width, fingers=fingers, rows=rows,
+                           current_ma=current_ma, middle="strapped")
+    layers, _ = read_back(cell, tmp_path)
+    middles = middle_diffusions(layers)
+
+    # one contact a finger pair
+    assert middles.count() == fingers
+    for middle in middles.each():
+        assert layers["Cont"].inside(db.Region(middle)).count() == 1
+
+    # stacked up to one Metal3
+    metal3 = layers["Metal3"]
+    assert metal3.count() == 1
+    for contact in layers["Cont"].inside(middles).each():
+        cuts = db.Region(contact)
+        for metal, via in (("Metal1", "Via1"), ("Metal2", "Via2")):
+            cover = layers[metal].covering(cuts)
+            cuts = layers[via].inside(cover)
+            assert cover.count() == 1 and not cuts.is_empty()
+        assert cuts.inside(metal3).count() == cuts.count()
+
+
+def test_cascode_private_middles_have_no_contact(tmp_path):
+    cell, _ = make_cascode(fingers=16, rows=2)
+    layers, _ = read_back(cell, tmp_path)
+    middles = middle_diffusions(layers)
+    assert middles.count() == 16
+    assert layers["Cont"].inside(middles).is_empty()
+
+
+@pytest.mark.parametrize("width, fingers, rows, middle, current_ma", [
+    (1.0, 8, 2, "strapped", 0.4),
+    (2.0, 48, 3, "strapped", 2.0),
+    (2.0, 16, 1, "private", 1.0),
+    (2.0, 16, 4, "private", 1.0),
+])
+def test_cascode_gate_ports_reach_every_finger(tmp_path, width, fingers, rows, middle,
+                                               current_ma):
+    cell, _ = make_cascode(width=width, fingers=fingers, rows=rows, middle=middle,
+                           current_ma=current_ma)
+    layers, ports = read_back(cell, tmp_path)
+    activ, lower, upper = gate_combs(layers)
+    gate_contacts = layers["Cont"].inside(layers["GatPoly"]).not_interacting(activ)
+    assert gate_contacts.count() == 2 * fingers
+
+    # each port holds its gates
+    for name, comb in (("G1", lower), ("G2", upper)):
+        net = db.Region([polygon for polygon in layers["Metal1"].each()
+                         if polygon.inside(ports[name])])
+        held = gate_contacts.inside(net)
+        assert held.count() == fingers
+        assert held.inside(comb).count() == fingers
+
+
+@pytest.mark.parametrize("rows", [1, 4])
+def test_cascode_private_netlist_has_a_device_a_gate(rows):
+    _, text = cascode.generate("dut", 2.0, 0.13, 16, 1.0, rows=rows)
+    found = devices(text, "dut")
+    assert len(found) == 32
+    for index in range(1, 17):
+        assert found[f"XL{index}"].nodes == [f"M{index}", "G1", "S", "B"]
+        assert found[f"XU{index}"].nodes == ["D", "G2", f"M{index}", "B"]
+
+
+@pytest.mark.parametrize("rows", [1, 4])
+def test_cascode_strapped_netlist_has_two_devices(rows):
+    _, text = cascode.generate("dut", 2.0, 0.13, 16, 1.0, rows=rows, middle="strapped")
+    found = devices(text, "dut")
+    assert set(found) == {"XL1", "XU1"}
+    assert found["XL1"].nodes == ["M", "G1", "S", "B"]
+    assert found["XU1"].nodes == ["D", "G2", "M", "B"]
+    for device in found.values():
+        assert device.parameters["w"] == pytest.approx(16 * 2.0e-6)
+        assert device.parameters["ng"] == 16
 
 
 # ---------------------------------------------------------------------------

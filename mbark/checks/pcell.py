@@ -91,7 +91,10 @@ def bounding_area(gds, name):
     cells = [cell for cell in library.cells if cell.name == name]
     if not cells:
         raise ValueError(f"{gds}: no cell {name}")
-    (x0, y0), (x1, y1) = cells[0].bounding_box()
+    box = cells[0].bounding_box()
+    if box is None:
+        raise ValueError(f"{gds}: cell {name} is empty")
+    (x0, y0), (x1, y1) = box
     return (x1 - x0) * (y1 - y0)
 
 

@@ -83,8 +83,8 @@ MOS_KEYS = ("width", "length", "fingers", "current_ma")
 
 def generate(block, sizes):
     """Cell and subcircuit text of one block at its sizes."""
-    stack = _table(sizes, "stack", ("width", "length", "fingers", "current_ma", "middle"),
-                   ("middle",))
+    stack = _table(sizes, "stack", ("width", "length", "fingers", "current_ma", "rows",
+                                    "middle"), ("rows", "middle"))
     name = block.table
     if name in ("stack", "mirror", "vc_copy"):
         # the schematic joins the pairs' middle nodes (cascode.merged_subcircuit)
@@ -95,8 +95,7 @@ def generate(block, sizes):
             table = _table(sizes, name, ("fingers", "current_ma"), ("current_ma",))
             fingers = table["fingers"]
             cell, _ = cascode.generate(block.cell, stack["width"], stack["length"],
-                                       fingers, table.get("current_ma", 0.0),
-                                       stack.get("middle"))
+                                       fingers, table.get("current_ma", 0.0))
         return cell, cascode.merged_subcircuit(block.cell, stack["width"], stack["length"],
                                                fingers)
     if name == "vc_pmos":

@@ -1,16 +1,27 @@
 # ---------------------------------------------------------------------------
-# cascode.py  sg13_lv_nmos cascode stack on shared diffusion
+# cascode.py  sg13_lv_nmos cascode stack in rows on shared diffusion
 # ---------------------------------------------------------------------------
 #
 # Each finger is a lower gate G1 and an upper gate G2 on one diffusion, with
-# the middle node as uncontacted diffusion between them. Fingers alternate
-# S-G1-M-G2-D-G2-M-G1-S, so source and drain columns are shared by
-# neighbours. G1 is strapped under the row and G2 above it, and the source
-# and drain leave on Metal2 buses that cross those straps.
+# the middle node between them. Fingers alternate S-G1-M-G2-D-G2-M-G1-S, so
+# source and drain columns are shared by neighbours. In a row, G1 is strapped
+# under the diffusion and G2 above it, and the source and drain leave on
+# Metal2 buses that cross those straps.
+#
+# The middle node is either private to its finger pair (uncontacted
+# diffusion) or strapped: contacted, raised through Via1 and Via2 and joined
+# on a Metal3 strap along the row. The middle carries no DC current of its
+# own, so each middle diffusion gets one stacked contact and via, which
+# holds the net's capacitance well below that of a full contact column.
+#
+# With several rows, the rows' G1 straps and source buses join on spines
+# left of the rows, and the G2 straps, drain buses and middle straps on
+# spines right of them, each net on its own metal.
 
 import gdstk
 
-from mbark.tech import RULE, RuleError, check_cuts, check_metal, metal_width_for, snap_up
+from mbark.tech import (GRID, RULE, RuleError, check_cuts, check_metal, metal2_space,
+                        metal_width_for, snap_up)
 from mbark.primitives import arguments, columns, guard_ring
 from mbark.primitives.columns import STRIP
 from mbark.primitives.draw import cut_line, port, rect
@@ -19,25 +30,53 @@ STRAP = 0.26          # Metal1 gate strap, one contact row with M1.c1 each side
 BAR = 0.30            # poly bar, one contact row with Cnt.d each side
 BUS_GAP = 0.30        # Metal2 bus beyond the gate strap, to keep coupling down
 GAP = 0.30            # ring clearance around everything drawn
+ROW_GAP = 0.60        # drain bus of one row to the source bus of the next
+SPINE_GAP = 0.60      # row ends to a spine, and spine to spine
+GATE_SPINE = 0.50     # Metal1 spine joining the rows' gate straps
+MIDDLE_WIRE = 0.20    # Metal2 pad and Metal3 strap of the middle net
+FORMS = ("private", "strapped")
 
 
-def generate(name, width, length, fingers, current_ma, middle=None):
+def generate(name, width, length, fingers, current_ma, rows=1, middle="private",
+             middle_width=None):
     """Draw the stack and return (cell, subcircuit text).
 
-    fingers counts the lower (or upper) gates; middle is the uncontacted
-    diffusion between the two gates of a finger, Gat.b by default.
+    fingers counts the lower (or upper) gates, split evenly among the rows.
+    middle is "private" (one middle node a finger pair, uncontacted diffusion
+    of middle_width, Gat.b by default) or "strapped" (every middle diffusion
+    contacted and joined into one net).
     """
     width, length = arguments.finger(width, length)
     fingers = arguments.count(fingers, "fingers")
+    rows = arguments.count(rows, "rows")
     current_ma = arguments.number(current_ma, "design current")
     if current_ma < 0:
         raise ValueError(f"design current must not be negative, not {current_ma}")
-    middle = RULE["Gat.b"] if middle is None else arguments.number(middle, "middle diffusion")
-    if middle < RULE["Gat.b"] - 1e-9:
-        raise RuleError(f"middle diffusion {middle} um is below Gat.b = {RULE['Gat.b']} um")
+    if middle not in FORMS:
+        raise ValueError(f"middle must be one of {', '.join(FORMS)}, not {middle!r}")
+    if rows > fingers:
+        raise ValueError(f"{rows} rows is more than the {fingers} finger pairs")
+    if fingers % rows:
+        raise ValueError(f"{fingers} finger pairs do not split evenly into {rows} rows")
+    contacted = 2 * RULE["Cnt.f"] + RULE["Cnt.a"]
+    if middle == "strapped":
+        if middle_width is not None:
+            raise ValueError("middle_width sets the private form only; a strapped "
+                             f"middle is one contact wide ({contacted:.2f} um)")
+        middle_width = contacted
+    elif middle_width is None:
+        middle_width = RULE["Gat.b"]
+    else:
+        middle_width = arguments.number(middle_width, "middle diffusion")
+        if middle_width < RULE["Gat.b"] - 1e-9:
+            raise RuleError(f"middle diffusion {middle_width} um is below Gat.b = "
+                            f"{RULE['Gat.b']} um")
 
     cell = gdstk.Cell(name)
-    draw(cell, width, length, fingers, current_ma, middle)
+    draw(cell, width, length, fingers, current_ma, rows, middle == "strapped",
+         middle_width)
+    if middle == "strapped":
+        return cell, merged_subcircuit(name, width, length, fingers)
     return cell, subcircuit(name, width, length, fingers)
 
 
@@ -55,11 +94,12 @@ def subcircuit(name, width, length, fingers):
 def merged_subcircuit(name, width, length, fingers):
     """The stack as two devices of fingers gates with one middle net.
 
-    Every finger pair of the drawn stack is the same, so the pairs' middle
-    nodes rest at one voltage and joining them changes no current. The kit
-    then counts the shared source and drain columns of a multi-finger
-    device, as the stack draws them, instead of an isolated device's end
-    diffusions at every finger.
+    This is the strapped stack's own subcircuit. For the private form it is
+    the joined schematic: every finger pair is the same, so the pairs'
+    middle nodes rest at one voltage and joining them changes no current.
+    The kit then counts the shared source and drain columns of a
+    multi-finger device, as the stack draws them, instead of an isolated
+    device's end diffusions at every finger.
     """
     width, length = arguments.finger(width, length)
     fingers = arguments.count(fingers, "fingers")
@@ -70,16 +110,17 @@ def merged_subcircuit(name, width, length, fingers):
                       f".ends {name}"]) + "\n"
 
 
-def draw(cell, width, length, fingers, current_ma, middle):
+def draw_row(cell, width, length, fingers, current_ma, strapped, middle_width):
+    """One row with its diffusion from y = 0 to width; return its features."""
     contacted = 2 * RULE["Cnt.f"] + RULE["Cnt.a"]
-    pitch = contacted + 2 * length + middle
+    pitch = contacted + 2 * length + middle_width
     column_x = [RULE["Cnt.c"] + RULE["Cnt.a"] / 2 + index * pitch
                 for index in range(fingers + 1)]
     first_gate = RULE["Cnt.a"] / 2 + RULE["Cnt.f"]
     lower_x, upper_x = [], []
     for index in range(fingers):
         near = column_x[index] + first_gate
-        far = near + length + middle
+        far = near + length + middle_width
         if index % 2 == 0:
             lower_x.append(near)
             upper_x.append(far)
@@ -104,7 +145,15 @@ def draw(cell, width, length, fingers, current_ma, middle):
     check_cuts("Via1", vias, worst, "source or drain column")
     riser = metal_width_for("Metal2", worst)
     check_metal("Metal2", riser, worst, "column riser")
-    if pitch - riser < RULE["Mn.b"]:
+    if strapped:
+        middle_x = [x + pitch / 2 for x in column_x[:-1]]
+        metal1 = snap_up(max(cnt + 2 * RULE["M1.c1"], via + 2 * RULE["V1.c1"],
+                             RULE["M1.d"] / STRIP))
+        metal2 = snap_up(max(via + 2 * RULE["Mn.c1"], RULE["Mn.d"] / MIDDLE_WIRE) + GRID)
+        if pitch / 2 - riser / 2 - MIDDLE_WIRE / 2 < metal2_space(riser, MIDDLE_WIRE, metal2):
+            raise RuleError(f"risers of {riser} um leave no Metal2 room for the "
+                            f"middle pads on a {pitch:.2f} um pitch")
+    elif pitch - riser < RULE["Mn.b"]:
         raise RuleError(f"risers of {riser} um break Mn.b on a {pitch:.2f} um pitch")
 
     # gate bars and straps
@@ -127,19 +176,16 @@ def draw(cell, width, length, fingers, current_ma, middle):
         for x in xs:
             cut_line(cell, "Cont", x + length / 2 - 1, x + length / 2 + 1, centre,
                      cnt, cnt_space, vertical=False, count=1)
-        strap = (left - RULE["M1.c1"], centre - STRAP / 2, right + RULE["M1.c1"],
-                 centre + STRAP / 2)
-        rect(cell, "Metal1", *strap)
-        straps[name] = strap
+        straps[name] = (left - RULE["M1.c1"], centre - STRAP / 2, right + RULE["M1.c1"],
+                        centre + STRAP / 2)
 
     # buses
-    source_width = metal_width_for("Metal2", current_ma)
-    drain_width = metal_width_for("Metal2", current_ma)
-    check_metal("Metal2", source_width, current_ma, "source bus")
+    bus_width = metal_width_for("Metal2", current_ma)
+    check_metal("Metal2", bus_width, current_ma, "source or drain bus")
     source_high = snap_up(straps["G1"][1] - BUS_GAP)
-    source_low = source_high - source_width
+    source_low = source_high - bus_width
     drain_low = snap_up(straps["G2"][3] + BUS_GAP)
-    drain_high = drain_low + drain_width
+    drain_high = drain_low + bus_width
 
     # columns
     for index, x in enumerate(column_x):
@@ -154,24 +200,127 @@ def draw(cell, width, length, fingers, current_ma, middle):
                  drain_high)
     sources = column_x[0::2]
     drains = column_x[1::2]
-    rect(cell, "Metal2", sources[0] - riser / 2, source_low, sources[-1] + riser / 2,
-         source_high)
-    rect(cell, "Metal2", drains[0] - riser / 2, drain_low, drains[-1] + riser / 2,
-         drain_high)
+    source_bus = (sources[0] - riser / 2, source_low, sources[-1] + riser / 2, source_high)
+    drain_bus = (drains[0] - riser / 2, drain_low, drains[-1] + riser / 2, drain_high)
+
+    # middle contacts, Metal2 pads and the Metal3 strap
+    middle_strap = None
+    if strapped:
+        centre = snap_up(width / 2 - RULE["Vn.a"] / 2) + RULE["Vn.a"] / 2
+        for x in middle_x:
+            for layer, size, space in (("Cont", cnt, cnt_space), ("Via1", via, via_space),
+                                       ("Via2", RULE["Vn.a"], RULE["Vn.b"])):
+                cut_line(cell, layer, centre - 1, centre + 1, x, size, space,
+                         vertical=True, count=1)
+            rect(cell, "Metal1", x - STRIP / 2, centre - metal1 / 2, x + STRIP / 2,
+                 centre + metal1 / 2)
+            rect(cell, "Metal2", x - MIDDLE_WIRE / 2, centre - metal2 / 2,
+                 x + MIDDLE_WIRE / 2, centre + metal2 / 2)
+        reach = RULE["Vn.a"] / 2 + RULE["Mn.c1"]
+        middle_strap = (middle_x[0] - reach, centre - MIDDLE_WIRE / 2,
+                        middle_x[-1] + reach, centre + MIDDLE_WIRE / 2)
+
+    return {"activ": (0, 0, activ_right, width), "straps": straps,
+            "source_bus": source_bus, "drain_bus": drain_bus,
+            "middle_strap": middle_strap, "low": source_low, "high": drain_high,
+            "riser": riser}
+
+
+def draw(cell, width, length, fingers, current_ma, rows, strapped, middle_width):
+    per_row = fingers // rows
+    row = gdstk.Cell("row")
+    found = draw_row(row, width, length, per_row, current_ma / rows, strapped,
+                     middle_width)
+    (row_left, _), (row_right, _) = row.bounding_box()
+    row_pitch = snap_up(found["high"] - found["low"] + ROW_GAP)
+    offsets = [index * row_pitch for index in range(rows)]
+    for offset in offsets:
+        for polygon in row.polygons:
+            cell.add(polygon.copy().translate(0, offset))
+
+    def shifted(box, offset):
+        return (box[0], box[1] + offset, box[2], box[3] + offset)
+
+    straps = {name: [shifted(found["straps"][name], offset) for offset in offsets]
+              for name in ("G1", "G2")}
+    source_buses = [shifted(found["source_bus"], offset) for offset in offsets]
+    drain_buses = [shifted(found["drain_bus"], offset) for offset in offsets]
+    middles = ([shifted(found["middle_strap"], offset) for offset in offsets]
+               if strapped else [])
+
+    if rows == 1:
+        ports = {"G1": ("Metal1", straps["G1"][0]), "G2": ("Metal1", straps["G2"][0]),
+                 "S": ("Metal2", source_buses[0]), "D": ("Metal2", drain_buses[0])}
+        for metal, box in ports.values():
+            rect(cell, metal, *box)
+        for box in middles:
+            rect(cell, "Metal3", *box)
+    else:
+        ports = draw_spines(cell, current_ma, row_left, row_right, straps, source_buses,
+                            drain_buses, middles)
 
     # ring
     (x0, y0), (x1, y1) = cell.bounding_box()
     inner = (x0 - GAP, y0 - GAP, x1 + GAP, y1 + GAP)
-    guard_ring.check_reach((0, 0, activ_right, width), inner, "ptap")
+    for offset in offsets:
+        guard_ring.check_reach(shifted(found["activ"], offset), inner, "ptap")
     guard_ring.draw_ring(cell, "ptap", inner)
 
     # ports
-    port(cell, "Metal2", "D", drains[0] - riser / 2, drain_low, drains[-1] + riser / 2,
-         drain_high)
-    port(cell, "Metal2", "S", sources[0] - riser / 2, source_low,
-         sources[-1] + riser / 2, source_high)
-    port(cell, "Metal1", "G1", *straps["G1"])
-    port(cell, "Metal1", "G2", *straps["G2"])
+    for name in ("D", "S", "G1", "G2"):
+        metal, box = ports[name]
+        port(cell, metal, name, *box)
     port(cell, "Metal1", "B", inner[0] - guard_ring.RING_WIDTH, inner[1], inner[0],
          inner[3])
     return cell
+
+
+def draw_spines(cell, current_ma, row_left, row_right, straps, source_buses,
+                drain_buses, middles):
+    """Join the rows on spines beyond their ends; return the port boxes."""
+    spine = metal_width_for("Metal2", current_ma)
+    check_metal("Metal2", spine, current_ma, "source or drain spine")
+
+    # left: source spine (Metal2), then the G1 spine (Metal1)
+    source_right = row_left - SPINE_GAP
+    source_left = source_right - spine
+    g1_right = source_left - SPINE_GAP
+    g1_left = g1_right - GATE_SPINE
+
+    # right: drain spine (Metal2), G2 spine (Metal1), middle spine (Metal3)
+    drain_left = row_right + SPINE_GAP
+    drain_right = drain_left + spine
+    g2_left = drain_right + SPINE_GAP
+    g2_right = g2_left + GATE_SPINE
+    middle_left = g2_right + SPINE_GAP
+    middle_right = middle_left + MIDDLE_WIRE
+
+    def span(boxes):
+        return min(box[1] for box in boxes), max(box[3] for box in boxes)
+
+    ports = {}
+    low, high = span(source_buses)
+    ports["S"] = ("Metal2", (source_left, low, source_right, high))
+    for box in source_buses:
+        rect(cell, "Metal2", source_left, box[1], box[2], box[3])
+    low, high = span(drain_buses)
+    ports["D"] = ("Metal2", (drain_left, low, drain_right, high))
+    for box in drain_buses:
+        rect(cell, "Metal2", box[0], box[1], drain_right, box[3])
+    low, high = span(straps["G1"])
+    ports["G1"] = ("Metal1", (g1_left, low, g1_right, high))
+    for box in straps["G1"]:
+        rect(cell, "Metal1", g1_left, box[1], box[2], box[3])
+    low, high = span(straps["G2"])
+    ports["G2"] = ("Metal1", (g2_left, low, g2_right, high))
+    for box in straps["G2"]:
+        rect(cell, "Metal1", box[0], box[1], g2_right, box[3])
+    for metal, (_, box) in (("Metal2", ports["S"]), ("Metal2", ports["D"]),
+                            ("Metal1", ports["G1"]), ("Metal1", ports["G2"])):
+        rect(cell, metal, *box)
+    if middles:
+        low, high = span(middles)
+        rect(cell, "Metal3", middle_left, low, middle_right, high)
+        for box in middles:
+            rect(cell, "Metal3", box[0], box[1], middle_right, box[3])
+    return ports

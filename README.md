@@ -67,7 +67,7 @@ run. The configurations are given in the following table.
 
 | Configuration              | Contents                                   |
 |----------------------------|--------------------------------------------|
-| `signoff/primitives.toml`  | primitive cells, the kit PCell comparison, the ring and array checks |
+| `signoff/primitives.toml`  | primitive cells, the kit PCell comparison, the ring and array checks, the driver-sized stack and pad benches, the strap_open fault |
 | `signoff/driver.toml`      | the driver tile (schematic until its layout exists), sparam, supply, ripple, p1db, imd3 and volterra benches, the gmo11 fault, every locked row |
 
 The limits and corners are copies of the locked files, made with
@@ -163,6 +163,7 @@ following make targets.
 | `make ripple-settle-study` | the ripple bench's 1 MHz case with its phase start against plainly settled runs, at three Newton tolerances |
 | `make compression-study` | p1db and imd3 benches with settling, step, record, levels and tolerance changed one at a time |
 | `make tolerance-ends`  | p1db and imd3 benches at both ends of IREF and LS, and the end where each row is worst |
+| `make pictures`        | the datasheet's picture of cascode_s320r4, rendered from its GDS by KLayout |
 
 ## 6 Repository
 
