@@ -62,20 +62,14 @@ def test_pad_label_on_topmetal2(tmp_path):
     assert all(pin.contain(label.origin) for label in labels)
 
 
-def test_pad_least_opening(tmp_path):
-    cell = read_back(bond_pad.generate("pad", 34.2)[0], tmp_path)
+@pytest.mark.parametrize("size, rule, past", [(34.2, "Pad.aR", 34.195),
+                                               (154.2, "Pad.a1", 154.205)])
+def test_pad_opening_at_and_past_its_limits(tmp_path, size, rule, past):
+    cell = read_back(bond_pad.generate("pad", size)[0], tmp_path)
     (left, _), (right, _) = only_shape(cell, "Passiv").bounding_box()
-    assert right - left == pytest.approx(RULE["Pad.aR"], abs=1e-9)
-    with pytest.raises(RuleError, match="Pad.aR"):
-        bond_pad.generate("pad", 34.195)
-
-
-def test_pad_greatest_opening(tmp_path):
-    cell = read_back(bond_pad.generate("pad", 154.2)[0], tmp_path)
-    (left, _), (right, _) = only_shape(cell, "Passiv").bounding_box()
-    assert right - left == pytest.approx(RULE["Pad.a1"], abs=1e-9)
-    with pytest.raises(RuleError, match="Pad.a1"):
-        bond_pad.generate("pad", 154.205)
+    assert right - left == pytest.approx(RULE[rule], abs=1e-9)
+    with pytest.raises(RuleError, match=rule):
+        bond_pad.generate("pad", past)
 
 
 def test_pad_off_grid():
