@@ -81,13 +81,32 @@ times are given in the following table.
 
 | Step     | 8 cores | 2 cores | Run                                      |
 |----------|---------|---------|------------------------------------------|
-| install  | 27 s    | 22 s    | `.ci/run` on a clean clone of 6014a85    |
-| test     | 98 s    | 90 s    | same runs                                |
-| build    | 7 s     | 5 s     | same runs                                |
-| signoff  | 383 s   | 1488 s  | same runs, both configurations           |
-| total    | 515 s   | 1605 s  | same runs                                |
+| install  | 28 s    | 28 s    | `.ci/run` on clean clones of b901f7d (8 cores) and 4697dc4 (2 cores) |
+| test     | 93 s    | 100 s   | same runs                                |
+| build    | 5 s     | 7 s     | same runs                                |
+| signoff  | 449 s   | 1208 s  | same runs, both configurations           |
+| total    | 575 s   | 1343 s  | same runs                                |
 
-The 2-core run was limited with `taskset -c 0,1`.
+The 2-core run was limited with `taskset -c 0,1`. The two commits differ
+only in a test. On 6014a85 the same steps took 515 s on 8 cores and 1605 s
+on 2 cores, so the machine's speed from run to run moves these figures more
+than the cells added since.
+
+The primitives configuration takes little of the sign-off time. Its checks
+in the same runs are given in the following table, for 31 cells, among them
+the three strapped stacks (cascode_s8r2, cascode_s48r3 and cascode_s320r4)
+and the two pads (pad_60 and pad_80).
+
+| Check  | 8 cores | 2 cores |
+|--------|---------|---------|
+| drc    | 11 s    | 18 s    |
+| lvs    | 5 s     | 17 s    |
+| pex    | 5 s     | 18 s    |
+| spec   | 5 s     | 20 s    |
+| faults | 4 s     | 8 s     |
+
+signoff runs some of these checks side by side, so the figures do not add
+up to the configuration's time.
 
 Almost all of the sign-off time is the driver's spec check, run on the
 schematic, whose stack is written as two devices with one middle net
