@@ -105,8 +105,8 @@ and the two pads (pad_60 and pad_80).
 | spec   | 5 s     | 20 s    |
 | faults | 4 s     | 8 s     |
 
-signoff runs some of these checks side by side, so the figures do not add
-up to the configuration's time.
+The log lists them in the order pex, lvs, spec, drc on 8 cores, so they
+appear to run side by side, and their times should not be added.
 
 Almost all of the sign-off time is the driver's spec check, run on the
 schematic, whose stack is written as two devices with one middle net
