@@ -16,7 +16,7 @@ CONFIGS := signoff/primitives.toml signoff/driver.toml
 .PHONY: all install build test signoff pending mirror-mismatch cascode-tran \
         volterra-reference stability-study bias-study sizing driver-model \
         input-study ripple-full vc-ideal-study compression-study tolerance-ends \
-        ripple-settle-study pictures clean
+        ripple-settle-study layout-estimate-study pictures clean
 
 all: build
 
@@ -117,6 +117,9 @@ compression-study: build
 tolerance-ends: build
 	$(PY) benches/studies/tolerance_ends.py --jobs 4
 
+layout-estimate-study: install
+	$(PY) benches/studies/layout_estimate.py
+
 # ---------------------------------------------------------------------------
 # Pictures of the datasheets, generated from the GDS
 # ---------------------------------------------------------------------------
@@ -124,6 +127,7 @@ tolerance-ends: build
 pictures: build
 	klayout -zz -rd gds=build/gds/cascode_s320r4.gds -rd out=doc/cascode_s320r4.png \
 	    -rd width=1000 -rd height=330 -r scripts/render_gds.py
+	$(PY) scripts/floorplan_sketch.py --out doc/floorplan.svg
 
 clean:
 	rm -rf build spec

@@ -33,10 +33,13 @@ def report(folder, limits):
         network = rf.read_condition(folder, tag)
         measured = rf.s_db(network)
         lowest, frequency = rf.mu_minimum(network)
+        band, band_frequency = rf.mu_minimum_above(network)
         lines.append(f"condition {tag}: s at {rf.CARRIER:.6g} Hz, "
                      f"mu_min at {frequency:.6g} Hz")
         values = {name: printed(name, measured[name]) for name in ORDER}
         values["mu_min"] = printed("mu_min", lowest)
+        values["mu_rf_min"] = printed("mu_rf_min", band)
+        values["mu_rf_hz"] = printed("mu_rf_hz", band_frequency)
         lines += [f"{name} = {value!r}" for name, value in values.items()]
         gains[tag] = values["s21_db"]
 

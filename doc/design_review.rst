@@ -283,7 +283,80 @@ table, with the bench, test or study that now covers each and its state.
        and CIN of three units, S11 is met at every corner, -10.29 dB at
        ss_hot; the 0.3 pF allowance is not covered by that margin.
 
-4 Reference source study
+4 Fourth review
+==============
+
+A fourth review read the plan's layout and extraction sections against the
+schematic as sized. Its findings carry the review's own numbers, 6.1 to 6.5,
+and are listed in the following table with the run or test that answers
+each. The floorplan, the estimate and the sizing run again with it are those
+of the driver sizing report, section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - 6.1
+     - 10 pH between the gate of M2 and CC took mu at ff_cold from 1.011 to
+       0.978, and 50 pH to 0.71 near 32 GHz, while S21 and S11 moved by less
+       than 0.1 dB.
+     - high
+     - CC in one share a stack row on short straps, each strap estimated from
+       its drawn length, and the sparam bench run with the inside paths at
+       twice their inductance up to 200 GHz.
+     - ``make layout-estimate-study``. On the first floorplan (CC straps of 52
+       to 102 um) mu fell to 0.574 near 38 GHz; on straps of 15 to 50 um and
+       40 um wide it holds at 1 or more up to 209 GHz (sizing report, section
+       9.4). Met on the estimate; the drawn straps are not built yet.
+   * - 6.2
+     - 10.8 pH more on LG took mu to 0.999; a shared source bus written in
+       series with each bond would read as a pass.
+     - high
+     - Port paths enter the package include in series with their bonds, a
+       shared segment written once on the node its bonds share, so that every
+       signed-off bench carries them.
+     - ``mbark/driver/parasitics.py`` and the package include; the test of a
+       shared bus of four bonds against a hand figure in ngspice
+       (``tests/test_floorplan.py``). With the first floorplan's VSS paths mu
+       fell to 0.960 at 5 GHz on the schematic. A 5 ohm gate stopper, a
+       snubber of 200 ohm and 12 um and straight VSS paths across a 150 um
+       plane hold it (sizing report, section 9.4). Met on the schematic with
+       the port paths.
+   * - 6.3
+     - The rc rule's threshold of 0.2 dB was as large as the margins, and mu
+       was not compared.
+     - medium
+     - S21, S11 and mu compared between rc and c at all corners and
+       conditions within 0.05 dB and 0.002.
+     - Planned with the extraction step; row mbark:study:rc stays in
+       ``signoff/pending``.
+   * - 6.4
+     - The merged netlist's check left out S11 and mu, the rows with the least
+       margin.
+     - medium
+     - S21, S11 and mu of the merged and of Magic's netlist compared by AC
+       runs at all corners and conditions.
+     - Planned with the extraction step; row mbark:driver:extraction stays in
+       ``signoff/pending``.
+   * - 6.5
+     - About 28 fF of CIN bottom plate on RFIN and 15 fF of gate bus took S11
+       at ss_hot to -9.97 dB.
+     - medium
+     - The estimate carries every cmim bottom plate from its drawn Metal5,
+       the gate bus and every path's plate capacitance, and the sizing sweep
+       and the input study are run again with it.
+     - ``make sizing`` and the input trials through
+       ``benches/studies/layout_estimate.py``; the test of CIN's plate against
+       a hand figure (``tests/test_floorplan.py``). With the estimate and RT of
+       53 ohm S11 is met by about 0.2 dB (sizing report, section 9.5). Met on
+       the estimate.
+
+5 Reference source study
 ========================
 
 The reference of case 2.2 was simulated as a cascoded sg13_lv_pmos (two

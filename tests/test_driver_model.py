@@ -8,7 +8,7 @@ import pathlib
 
 import pytest
 
-from mbark.driver import netlist
+from mbark.driver import netlist, parasitics
 from mbark.primitives import cascode
 from mbark.volterra import driver, extract
 
@@ -22,7 +22,16 @@ def tile(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def network(tile):
+def network(tmp_path_factory):
+    # the package alone, without the floorplan's port paths
+    sizes = netlist.load()
+    del sizes["floorplan"]
+    plain = driver.Tile(sizes, "tt", folder=tmp_path_factory.mktemp("plain"))
+    return driver.passive_network(plain, [driver.CARRIER])
+
+
+@pytest.fixture(scope="module")
+def network_with_paths(tile):
     return driver.passive_network(tile, [driver.CARRIER])
 
 
@@ -118,6 +127,21 @@ def test_choke_admittance(tile, network):
     assert network.choke(OMEGA) == pytest.approx(1 / (ohm + 1j * OMEGA * henry), rel=0.01)
 
 
+def test_choke_admittance_through_the_drain_path(tile, network, network_with_paths):
+    # the drain's two TopMetal2 segments, each with its plate capacitance at
+    # its far end, then the RFOUT pad, its bond and the choke
+    paths = {path[0]: path for path in parasitics.port_paths(tile.sizes)}
+    east, north = paths["drain_east"], paths["drain_north"]
+    henry = 0.6e-9 + tile.sizes["package"]["choke_henry"]
+    ohm = 0.12 + OMEGA * tile.sizes["package"]["choke_henry"] / 40
+    pad = 1j * OMEGA * (north[5] + 31e-15)
+    beyond = 1 / (pad + 1 / (ohm + 1j * OMEGA * henry))
+    turn = 1 / (1j * OMEGA * east[5] + 1 / (north[4] + 1j * OMEGA * north[3] + beyond))
+    expected = 1 / (east[4] + 1j * OMEGA * east[3] + turn)
+    assert network_with_paths.choke(OMEGA) == pytest.approx(expected, rel=0.01)
+    assert abs(network_with_paths.choke(OMEGA)) < abs(network.choke(OMEGA))
+
+
 def test_source_admittance(tile, network):
     # four SRC wires of 0.5 mm in a row (0.3559 x 0.5 nH), paddle 0.02 nH,
     # 0.1 ohm each in parallel, and four pads of 31 fF
@@ -128,19 +152,19 @@ def test_source_admittance(tile, network):
 
 def test_load_admittance_and_output(tile, network):
     # one COUT unit (1.5 fF/um^2 and 40 aF/um of edge, 55 mohm) into 50 ohm
-    # beside the RFLOAD pad; snubber of 300 ohm and one cmim square; RFOUT
-    # pad of 31 fF
+    # beside the RFLOAD pad; snubber of its rppd resistance and one cmim
+    # square; RFOUT pad of 31 fF
     def cmim(side):
         return 1.5e-15 * side ** 2 + 40e-18 * 4 * side
 
     sizes = tile.sizes
     assert sizes["cout"]["rows"] * sizes["cout"]["columns"] == 1
-    assert sizes["snubber_r"]["resistance"] == 300.0
+    resistance = sizes["snubber_r"]["resistance"]
 
     pad = 1j * OMEGA * 31e-15
     load = 1 / (1 / 50 + pad)
     cout = 0.055 + 1 / (1j * OMEGA * cmim(sizes["cout"]["width"]))
-    snubber = 300 + 0.055 + 1 / (1j * OMEGA * cmim(sizes["snubber_c"]["width"]))
+    snubber = resistance + 0.055 + 1 / (1j * OMEGA * cmim(sizes["snubber_c"]["width"]))
     expected = 1 / (cout + load) + 1 / snubber + pad
     assert network.load(OMEGA) == pytest.approx(expected, rel=0.01)
     assert network.output(OMEGA) == pytest.approx(load / (cout + load), rel=0.01)

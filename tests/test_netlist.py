@@ -2,6 +2,7 @@
 # test_netlist.py  driver tile schematic writer
 # ---------------------------------------------------------------------------
 
+import copy
 import os
 import pathlib
 import re
@@ -124,22 +125,22 @@ def assert_refused(result, out, word=None):
 # Tile
 # ---------------------------------------------------------------------------
 
-def test_tile_ports_and_instances(editor):
+def test_tile_ports_and_instances(editor, sizes):
     tile = editor.get_subcircuit_named(netlist.NAME)
     assert ports(tile) == ["RFIN", "RFOUT", "RFLOAD", "SRC", "VDD", "VSS", "IREF"]
 
     # one instance a block
     placed = instances(tile)
-    assert list(placed) == [block.instance for block in netlist.BLOCKS]
+    assert list(placed) == [block.instance for block in netlist.blocks(sizes)]
     defined = set(editor.get_subcircuit_names())
-    for block in netlist.BLOCKS:
+    for block in netlist.blocks(sizes):
         cell = placed[block.instance]["model"]
         assert cell == block.cell and cell in defined
         assert len(placed[block.instance]["nodes"]) == len(
             ports(editor.get_subcircuit_named(cell)))
 
 
-def test_only_kit_devices_and_no_multiplier(text, editor):
+def test_only_kit_devices_and_no_multiplier(text, editor, sizes):
     # element lines, all subcircuit instances: no R C L V I E G F H B K
     elements = [line for line in text.splitlines()
                 if line.strip() and not line.startswith(("*", ".subckt ", ".ends "))]
@@ -149,12 +150,53 @@ def test_only_kit_devices_and_no_multiplier(text, editor):
 
     # primitive subcircuits
     assert editor.get_components() == []
-    cells = {block.cell for block in netlist.BLOCKS}
+    cells = {block.cell for block in netlist.blocks(sizes)}
     assert set(editor.get_subcircuit_names()) == cells | {netlist.NAME}
     for cell in cells:
         models = {unit["model"] for unit in
                   instances(editor.get_subcircuit_named(cell)).values()}
         assert models and models <= KIT_DEVICES, cell
+
+
+# ---------------------------------------------------------------------------
+# Gate stopper
+# ---------------------------------------------------------------------------
+
+def test_gate_stopper_after_cin(sizes):
+    tile = netlist.blocks(sizes)
+    names = [block.instance for block in tile]
+    assert names[names.index("XCIN") + 1] == "XRG"
+    found = {block.instance: block for block in tile}
+    assert found["XCIN"].nodes == "G1C RFIN VSS"
+    assert found["XRG"] == netlist.GATE_STOPPER
+
+
+def test_gate_stopper_in_the_tile(text, editor):
+    assert "XRG G1C G1 VSS driver_gate_stopper" in text.splitlines()
+    units = instances(editor.get_subcircuit_named("driver_gate_stopper"))
+    assert [unit["model"] for unit in units.values()] == ["rppd"]
+    assert [unit["w"] for unit in units.values()] == pytest.approx([40.0])
+
+
+def test_no_gate_stopper_keeps_the_schematic(sizes):
+    plain = copy.deepcopy(sizes)
+    del plain["gate_stopper"]
+    assert netlist.blocks(plain) == netlist.BLOCKS
+    text = netlist.netlist(plain)
+    assert "XCIN G1 RFIN VSS driver_cin" in text.splitlines()
+
+    # the tile's lines of BLOCKS, no stopper cell
+    tile = text[text.index(f".subckt {netlist.NAME} "):].splitlines()
+    assert tile[1:-1] == [f"{block.instance} {block.nodes} {block.cell}"
+                          for block in netlist.BLOCKS]
+    assert "driver_gate_stopper" not in text
+
+
+def test_garbled_gate_stopper(sizes):
+    garbled = copy.deepcopy(sizes)
+    garbled["gate_stopper"]["resistance"] = "5"
+    with pytest.raises((ValueError, TypeError)):
+        netlist.netlist(garbled)
 
 
 # ---------------------------------------------------------------------------

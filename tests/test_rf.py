@@ -149,6 +149,25 @@ def test_mu_minimum_and_its_frequency(order):
     assert frequency == (1e9 if order == "low_first" else 3e9)
 
 
+@pytest.mark.parametrize("order", ["low_first", "low_last"])
+def test_mu_minimum_above_the_band_edge(order):
+    pad = [[PAD_S11, PAD_S21], [PAD_S21, PAD_S11]]
+    unstable = [[0.5, 0.2], [2.0, 0.5]]
+    weak = [[0.2, 0.1], [2.0, 0.5]]
+    s = [unstable, weak, pad] if order == "low_first" else [unstable, pad, weak]
+    grid = (0.5e9, 1e9, 3e9)
+    value, frequency = rf.mu_minimum_above(made_up(s, grid))
+    assert value == pytest.approx(rf.mu(made_up(weak))[0])
+    assert value > 10 / 13
+    assert frequency == (1e9 if order == "low_first" else 3e9)
+
+
+def test_mu_minimum_above_a_sweep_that_stops_short():
+    s = [[0.1, 0.01], [2.0, 0.2]]
+    with pytest.raises(rf.RfError, match="no point"):
+        rf.mu_minimum_above(made_up(s, (1e8, 2e8, 0.999e9)))
+
+
 def test_mu_of_a_matched_isolator_is_refused():
     with pytest.raises(rf.RfError):
         rf.mu(made_up([[0, 0], [1, 0]]))
@@ -285,6 +304,8 @@ def test_post_figures_and_pass(both, cases, limits, passed):
     assert found["s22_db"] == pytest.approx([-43.405234, -100.0], abs=1e-3)
     assert found["s12_db"] == pytest.approx(found["s21_db"], abs=1e-5)
     assert found["mu_min"][0] == pytest.approx(PAD_MU, rel=1e-5)
+    assert found["mu_rf_min"][0] == pytest.approx(PAD_MU, rel=1e-5)
+    assert all(frequency >= 1e9 for frequency in found["mu_rf_hz"])
     assert found["s21_pass"] == [passed]
     assert found["conditions"] == [2]
     assert "condition pad: " in result.stdout

@@ -31,7 +31,7 @@ def test_points_are_a_fixed_list():
     assert len(listed) == (len(sizing.STACKS) * len(sizing.CHOKES) * len(sizing.COUTS)
                            * len(sizing.VC_UNITS))
     assert listed == sizing.points()
-    assert listed[0] == {"fingers": 192, "mirror": 3, "choke_nh": 2.2, "cout_um": 30.0,
+    assert listed[0] == {"fingers": 192, "mirror": 3, "choke_nh": 1.6, "cout_um": 31.0,
                          "vc_units": 72}
     assert all(point["fingers"] / point["mirror"] == 64 for point in listed)
 
@@ -160,6 +160,32 @@ def test_set_value_refuses_a_missing_table_or_key():
         sizing.set_value(text, "nokit", "width", "1")
     with pytest.raises(ValueError, match="key"):
         sizing.set_value(text, "stack", "girth", "1")
+
+
+# ---------------------------------------------------------------------------
+# Estimate netlist of a point with a floorplan
+# ---------------------------------------------------------------------------
+
+class Stopped(Exception):
+    """Ends evaluate() at its first bench file."""
+
+
+@pytest.mark.parametrize("floorplan", [True, False])
+def test_evaluate_asks_for_the_estimate_with_a_floorplan(monkeypatch, tmp_path, floorplan):
+    sizes = tomllib.loads(sizing.SIZES.read_text())
+    assert "floorplan" in sizes
+    if not floorplan:
+        del sizes["floorplan"]
+    found = []
+
+    def write_tile(sizes, folder, source=None, edits=(), estimate=None):
+        found.append(estimate)
+        raise Stopped
+
+    monkeypatch.setattr(sizing.benches, "write_tile", write_tile)
+    with pytest.raises(Stopped):
+        sizing.evaluate(sizes, tmp_path)
+    assert found == [sizing.ESTIMATE if floorplan else None]
 
 
 # ---------------------------------------------------------------------------

@@ -14,3 +14,12 @@ def source_name(path):
         return path.resolve().relative_to(ROOT).as_posix()
     except ValueError:
         return path.as_posix()
+
+
+def check_keys(table, known, where):
+    """Refuse a table that is not one, or that holds a key not in known."""
+    if not isinstance(table, dict):
+        raise ValueError(f"{where} is not a table")
+    unknown = sorted(set(table) - set(known))
+    if unknown:
+        raise ValueError(f"{where}: unknown keys {', '.join(unknown)}")

@@ -8,7 +8,7 @@ import shutil
 
 from mbark import ngspice
 from mbark.measure import imd3 as intermodulation, p1db as compression, rf, ripple as record
-from mbark.driver import netlist, package, source_name
+from mbark.driver import netlist, package, parasitics, source_name
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SPARAM = ROOT / "benches" / "sparam.sp"
@@ -34,21 +34,29 @@ def bench_deck(bench, title, corner, includes):
     return compose(pathlib.Path(bench).read_text(), title, corner_header(corner, includes))
 
 
-def write_tile(sizes, folder, source=netlist.SIZES, edits=()):
+def write_tile(sizes, folder, source=netlist.SIZES, edits=(), estimate=None, wiring=()):
     """Schematic and package include of sizes in folder; the includes of a bench.
 
     Each edit replaces one netlist line, for an arrangement that netlist.py
-    does not draw, and must match exactly once.
+    does not draw, and must match exactly once. With estimate, the tile is
+    the floorplan's estimate netlist, its inside paths at estimate times
+    their computed inductance, and wiring the stack's own capacitance.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = netlist.netlist(sizes, source_name(source))
+    if estimate is None:
+        text = netlist.netlist(sizes, source_name(source))
+    else:
+        text = parasitics.estimate_netlist(sizes, estimate, source=source_name(source),
+                                           wiring=wiring)
     for old, new in edits:
         if text.count(old) != 1:
             raise ValueError(f"edit {old!r} matches {text.count(old)} lines of the netlist")
         text = text.replace(old, new)
     (folder / "driver.spice").write_text(text)
-    (folder / "package.spice").write_text(package.include(package.check(sizes), source_name(source)))
+    paths = parasitics.port_paths(sizes) if "floorplan" in sizes else ()
+    (folder / "package.spice").write_text(package.include(package.check(sizes),
+                                                          source_name(source), paths))
     return (folder / "package.spice", REFERENCE, folder / "driver.spice")
 
 

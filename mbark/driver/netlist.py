@@ -51,6 +51,26 @@ BLOCKS = [
 
 BYPASS = ("cb", "cc")
 
+# An optional series resistor between CIN and the gate of M1, drawn where
+# sizes.toml holds [gate_stopper]: CIN then ends on G1C.
+GATE_STOPPER = Block("XRG", "driver_gate_stopper", "gate_stopper", "G1C G1 VSS",
+                     "gate stopper")
+
+
+def blocks(sizes):
+    """The tile's blocks at these sizes, with the optional ones that they name."""
+    if "gate_stopper" not in sizes:
+        return list(BLOCKS)
+    found = []
+    for block in BLOCKS:
+        if block.instance == "XCIN":
+            found.append(Block(block.instance, block.cell, block.table, "G1C RFIN VSS",
+                               block.role))
+            found.append(GATE_STOPPER)
+        else:
+            found.append(block)
+    return found
+
 
 # ---------------------------------------------------------------------------
 # Sizes
@@ -107,7 +127,7 @@ def generate(block, sizes):
     if name in ("vc_diode", "startup"):
         table = _table(sizes, name, MOS_KEYS)
         return mos.generate(block.cell, "nmos", **table)
-    if name in ("rt", "rb", "vc_filter", "snubber_r"):
+    if name in ("rt", "rb", "vc_filter", "snubber_r", "gate_stopper"):
         return rppd.generate(block.cell,
                              **_table(sizes, name, RPPD_KEYS, ("segments", "current_ma")))
     return cmim_array.generate(block.cell, **_table(sizes, name, CMIM_KEYS))
@@ -120,11 +140,12 @@ def generate(block, sizes):
 def netlist(sizes, source="mbark/driver/sizes.toml"):
     """Text of the tile's subcircuit with every block's own subcircuit."""
     parts = [f"* {NAME}: written by mbark.driver.netlist from {source}\n"]
-    for block in BLOCKS:
+    tile = blocks(sizes)
+    for block in tile:
         _, text = generate(block, sizes)
         parts.append(text)
     lines = [f".subckt {NAME} {' '.join(PORTS)}"]
-    for block in BLOCKS:
+    for block in tile:
         lines.append(f"{block.instance} {block.nodes} {block.cell}")
     lines.append(f".ends {NAME}")
     parts.append("\n".join(lines) + "\n")

@@ -14,6 +14,7 @@ from spicelib import RawRead
 
 Z0 = 50.0
 CARRIER = 2.4e9              # Hz
+RF_BAND = 1e9                # Hz, lower end of the band where mu's margin is read
 TOLERANCE_HZ = 1.0
 TRACES = ("v(p1)", "v(p2)", "i(vp1)", "i(vp2)")
 RAW = re.compile(r"^sparam_(\w+)_([12])\.raw$")
@@ -146,6 +147,20 @@ def mu_minimum(network):
     """Smallest mu over the sweep and its frequency in Hz."""
     values = mu(network)
     index = int(np.argmin(values))
+    return float(values[index]), float(network.f[index])
+
+
+def mu_minimum_above(network, frequency=RF_BAND):
+    """Smallest mu at or above frequency and its frequency in Hz.
+
+    Near the sweep's low end mu tends to 1 from above, which hides the margin
+    of the RF band.
+    """
+    values = mu(network)
+    inside = np.flatnonzero(network.f >= frequency)
+    if inside.size == 0:
+        raise RfError(f"the sweep has no point at or above {frequency:.6g} Hz")
+    index = int(inside[np.argmin(values[inside])])
     return float(values[index]), float(network.f[index])
 
 

@@ -23,6 +23,7 @@ LIMITS = ROOT / "signoff" / "driver.limits.toml"
 SIZES = netlist.SIZES
 CSV = ROOT / "doc" / "sizing_sweep.csv"
 RIPPLE_HZ = 1e6
+ESTIMATE = 1.0              # inside paths at their computed inductance
 
 # ---------------------------------------------------------------------------
 # Sweep
@@ -30,8 +31,8 @@ RIPPLE_HZ = 1e6
 
 # stack fingers with the M3 fingers that keep the mirror ratio at 64
 STACKS = ((192, 3), (256, 4), (320, 5))
-CHOKES = (2.2e-9, 2.5e-9, 2.8e-9, 3.1e-9)
-COUTS = (30.0, 31.0, 32.0, 33.0)        # um, side of the one cmim unit
+CHOKES = (1.6e-9, 1.9e-9, 2.2e-9, 2.5e-9, 2.8e-9)
+COUTS = (31.0, 33.0, 35.0, 37.0)        # um, side of the one cmim unit
 VC_UNITS = (72, 79, 86)                 # pmos output units into the VC diode
 
 DIMENSIONS = ("fingers", "mirror", "choke_nh", "cout_um", "vc_units")
@@ -120,9 +121,14 @@ def choose(rows, bounds):
 # ---------------------------------------------------------------------------
 
 def evaluate(sizes, folder):
-    """Every row's figure of one point, each at its own worst point."""
+    """Every row's figure of one point, each at its own worst point.
+
+    Where the sizes hold a floorplan, the tile is its estimate netlist and the
+    package carries the port paths.
+    """
     folder = pathlib.Path(folder)
-    includes = benches.write_tile(sizes, folder)
+    estimate = ESTIMATE if "floorplan" in sizes else None
+    includes = benches.write_tile(sizes, folder, estimate=estimate)
     figures = {}
 
     # s11 and stability at ff_cold, LS_min; s21 at ss_hot, LS_max, IREF -10 %

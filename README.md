@@ -68,7 +68,7 @@ run. The configurations are given in the following table.
 | Configuration              | Contents                                   |
 |----------------------------|--------------------------------------------|
 | `signoff/primitives.toml`  | primitive cells, the kit PCell comparison, the ring and array checks, the driver-sized stack and pad benches, the strap_open fault |
-| `signoff/driver.toml`      | the driver tile (schematic until its layout exists), sparam, supply, ripple, p1db, imd3 and volterra benches, the gmo11 fault, every locked row |
+| `signoff/driver.toml`      | the driver tile (schematic until its layout exists, with the floorplan's port paths in the package include), sparam, supply, ripple, p1db, imd3 and volterra benches, the gmo11 fault, every locked row |
 
 The limits and corners are copies of the locked files, made with
 `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares
@@ -182,7 +182,8 @@ following make targets.
 | `make ripple-settle-study` | the ripple bench's 1 MHz case with its phase start against plainly settled runs, at three Newton tolerances |
 | `make compression-study` | p1db and imd3 benches with settling, step, record, levels and tolerance changed one at a time |
 | `make tolerance-ends`  | p1db and imd3 benches at both ends of IREF and LS, and the end where each row is worst |
-| `make pictures`        | the datasheet's picture of cascode_s320r4, rendered from its GDS by KLayout |
+| `make layout-estimate-study` | sparam bench to 200 GHz on the floorplan's estimate netlist, inside paths at twice their inductance |
+| `make pictures`        | the datasheets' pictures: cascode_s320r4 rendered from its GDS by KLayout, and the floorplan sketch |
 
 ## 6 Repository
 
@@ -195,10 +196,10 @@ The repository is laid out as follows.
 | `mbark/primitives/`  | one generator a file, and the library of sizes     |
 | `mbark/checks/`      | the project's own checks, such as the PCell comparison |
 | `mbark/volterra/`    | extraction, operators, checks, the driver's model and its sizing sweep |
-| `mbark/driver/`      | sizes, schematic writer, package model and reference check of the driver |
+| `mbark/driver/`      | sizes and floorplan, schematic writer, package model, pre-layout parasitic estimate and reference check of the driver |
 | `mbark/measure/`     | figures of the bench runs: S-parameters and mu, coherent records, ripple, p1db and imd3 figures, device voltages, the post scripts' command line |
 | `mbark/build.py`     | writes every GDS and subcircuit into `build/`      |
-| `scripts/`           | KLayout scripts                                    |
+| `scripts/`           | KLayout scripts and the floorplan sketch          |
 | `benches/`           | ngspice decks, their post scripts, the testbench reference and the studies |
 | `signoff/`           | configurations, locked limits, pending list        |
 | `tests/`             | pytest, with its written inputs in `cases/`         |
