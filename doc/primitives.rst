@@ -276,8 +276,9 @@ above the kit's figure because four rows have eight end columns of 0.34 um
 where the kit's single row has two. The project rows stack_source_area and
 stack_drain_area hold both ratios between 0.95 and 1.05. The net capacitances
 are Magic's wiring capacitances with typical coefficients and carry no device
-capacitance. The capacitance on G1 adds to the gate's own at RFIN, so the
-pre-layout estimate of the driver must carry it.
+capacitance. The capacitance on G1 adds to the gate's own at RFIN. Added to
+the driver's pre-layout estimate, this wiring fails S21, S11 and mu at the
+sizes chosen without it (driver sizing report, section 9.6).
 
 The middle net's capacitance was first 395.8 fF, with a full column of
 contacts and Via1 in every middle diffusion (a draft of the generator, run

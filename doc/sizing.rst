@@ -1152,7 +1152,9 @@ places every block by its lower-left corner on the frame of the pad centres,
 adds the two unbonded probe pads RFIN (100, 0) and RFLOAD (600, 0), and
 lists every metal segment that carries RF current with its metal, length and
 width. The bonded pads stay where the stability study of section 2 put
-them. The sketch below is generated from sizes.toml by ``make pictures``
+them, so the ground pads are not next to the RF returns: the nearest two
+(VSS9 and VSS10) are about 265 um from the middle of the stack, and the
+farthest about 610 um. The sketch below is generated from sizes.toml by ``make pictures``
 (``scripts/floorplan_sketch.py``); blocks are drawn at their generators'
 bounding boxes and the paths, which the floorplan gives as lengths only, are
 not drawn.
@@ -1421,9 +1423,9 @@ inside inductance gives mu of 1.0006 or more above 1 GHz up to 209 GHz,
 S21 10.261 dB and S11 -10.512 dB. ``doc/sizing_sweep.csv`` holds this run.
 
 ``signoff run signoff/driver.toml`` on the schematic with the port paths
-(build of this revision, 8 cores, 6 min 24 s) gave the figures in the
+(the sizes of commit 5e3385e, 8 cores, 6 min 24 s) gave the figures in the
 following table beside those of the run before the estimate (CI of
-b901f7d).
+b901f7d). The clean-clone CI of 5e3385e gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -388,15 +388,9 @@ def bottom_plate(cell, rules):
     if not plates:
         raise ValueError(f"{cell.name} has no Metal5 plate")
     area_coefficient, edge_coefficient = rules[METALS["Metal5"][0]]
-    attofarad = sum(plate.area() * area_coefficient + perimeter(plate) * edge_coefficient
+    attofarad = sum(plate.area() * area_coefficient + plate.perimeter() * edge_coefficient
                     for plate in plates)
     return attofarad * 1e-18
-
-
-def perimeter(polygon):
-    points = polygon.points
-    return float(sum(math.dist(points[index - 1], points[index])
-                     for index in range(len(points))))
 
 
 def ports_of(text, cell):

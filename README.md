@@ -81,31 +81,31 @@ times are given in the following table.
 
 | Step     | 8 cores | 2 cores | Run                                      |
 |----------|---------|---------|------------------------------------------|
-| install  | 28 s    | 28 s    | `.ci/run` on clean clones of b901f7d (8 cores) and 4697dc4 (2 cores) |
-| test     | 93 s    | 100 s   | same runs                                |
-| build    | 5 s     | 7 s     | same runs                                |
-| signoff  | 449 s   | 1208 s  | same runs, both configurations           |
-| total    | 575 s   | 1343 s  | same runs                                |
+| install  | 18 s    | 18 s    | `.ci/run` on clean clones of 5e3385e     |
+| test     | 75 s    | 78 s    | same runs                                |
+| build    | 4 s     | 4 s     | same runs                                |
+| signoff  | 359 s   | 1247 s  | same runs, both configurations           |
+| total    | 456 s   | 1347 s  | same runs                                |
 
-The 2-core run was limited with `taskset -c 0,1`. The two commits differ
-only in a test. On 6014a85 the same steps took 515 s on 8 cores and 1605 s
-on 2 cores, so the machine's speed from run to run moves these figures more
-than the cells added since.
+The 2-core run was limited with `taskset -c 0,1`. On b901f7d (8 cores) and
+4697dc4 (2 cores), before the floorplan estimate, the same steps took 575 s
+and 1343 s, and on 6014a85 515 s and 1605 s, so the machine's speed from run
+to run moves these figures more than the changes between those commits.
 
 The primitives configuration takes little of the sign-off time. Its checks
-in the same runs are given in the following table, for 31 cells, among them
-the three strapped stacks (cascode_s8r2, cascode_s48r3 and cascode_s320r4)
-and the two pads (pad_60 and pad_80).
+in the runs of 5e3385e are given in the following table, for 31 cells, among
+them the three strapped stacks (cascode_s8r2, cascode_s48r3 and
+cascode_s320r4) and the two pads (pad_60 and pad_80).
 
 | Check  | 8 cores | 2 cores |
 |--------|---------|---------|
-| drc    | 11 s    | 18 s    |
-| lvs    | 5 s     | 17 s    |
-| pex    | 5 s     | 18 s    |
-| spec   | 5 s     | 20 s    |
-| faults | 4 s     | 8 s     |
+| drc    | 8 s     | 16 s    |
+| lvs    | 4 s     | 14 s    |
+| pex    | 4 s     | 16 s    |
+| spec   | 4 s     | 17 s    |
+| faults | 4 s     | 6 s     |
 
-The log lists them in the order pex, lvs, spec, drc on 8 cores, so they
+The log lists them in the order lvs, pex, spec, drc on 8 cores, so they
 appear to run side by side, and their times should not be added.
 
 Almost all of the sign-off time is the driver's spec check, run on the
@@ -175,7 +175,7 @@ following make targets.
 | `make stability-study` | sparam bench on every ground and damping trial of the sizing report |
 | `make bias-study`      | supply bench on every VC branch trial of the sizing report |
 | `make input-study`     | sparam bench on the input network trials of the sizing report |
-| `make sizing`          | the sizing sweep; writes `doc/sizing_sweep.csv` and `mbark/driver/sizes.toml` |
+| `make sizing`          | the sizing sweep on the floorplan estimate, 180 points (about 9 to 14 min on 6 workers); writes `doc/sizing_sweep.csv` and `mbark/driver/sizes.toml` |
 | `make driver-model`    | Volterra model of the driver at tt and ss_hot, against a transient at tt |
 | `make ripple-full`     | ripple bench at 1 MHz against its short form at tt and ss_hot, within 1 dB |
 | `make vc-ideal-study`  | model and ripple bench with the cascode gate held ideal and as built |
