@@ -54,9 +54,7 @@ def write_tile(sizes, folder, source=netlist.SIZES, edits=(), estimate=None, wir
             raise ValueError(f"edit {old!r} matches {text.count(old)} lines of the netlist")
         text = text.replace(old, new)
     (folder / "driver.spice").write_text(text)
-    paths = parasitics.port_paths(sizes) if "floorplan" in sizes else ()
-    (folder / "package.spice").write_text(package.include(package.check(sizes),
-                                                          source_name(source), paths))
+    (folder / "package.spice").write_text(package.sizes_include(sizes, source_name(source)))
     return (folder / "package.spice", REFERENCE, folder / "driver.spice")
 
 

@@ -370,6 +370,12 @@ def include(package, source="mbark/driver/sizes.toml", paths=()):
     return "\n".join(lines)
 
 
+def sizes_include(sizes, source="mbark/driver/sizes.toml"):
+    """The include of the sizes' package, with the floorplan's port paths if it has one."""
+    paths = parasitics.port_paths(sizes) if "floorplan" in sizes else ()
+    return include(check(sizes), source, paths)
+
+
 def _columns(rows):
     if not rows:
         return []
@@ -385,11 +391,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
     with open(options.sizes, "rb") as handle:
         sizes = tomllib.load(handle)
-    package = check(sizes)
-    paths = parasitics.port_paths(sizes) if "floorplan" in sizes else ()
+    text = sizes_include(sizes, source_name(options.sizes))
     options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(include(package, source_name(options.sizes), paths))
-    for name, value in ends(package).items():
+    options.out.write_text(text)
+    for name, value in ends(check(sizes)).items():
         print(f"{name} = {value:.5g}")
     return 0
 
