@@ -11,7 +11,7 @@ export PDK        := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 export PATH       := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CONFIGS := signoff/primitives.toml signoff/driver.toml
+CONFIGS := signoff/primitives.toml signoff/tile.toml signoff/driver.toml
 
 .PHONY: all install build test signoff pending mirror-mismatch cascode-tran \
         volterra-reference stability-study bias-study sizing driver-model \
@@ -39,7 +39,9 @@ $(VENV)/.installed: pyproject.toml
 build: install
 	$(PY) -m mbark.build --out build
 	$(PY) -m mbark.driver.netlist --sizes mbark/driver/sizes.toml --out build
-	$(PY) -m mbark.driver.package --sizes mbark/driver/sizes.toml --out build/spice/package.spice
+	$(PY) -m mbark.driver.layout --sizes mbark/driver/sizes.toml --out build
+	$(PY) -m mbark.driver.package --sizes mbark/driver/sizes.toml \
+	    --paths build/layout/driver_paths.toml --out build/spice/package.spice
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -57,6 +57,19 @@ GATE_STOPPER = Block("XRG", "driver_gate_stopper", "gate_stopper", "G1C G1 VSS",
                      "gate stopper")
 
 
+def cc_shares(sizes):
+    """CC shares of the floorplan, one a stack row; 1 where there is none."""
+    return sizes.get("floorplan", {}).get("cc_shares", 1)
+
+
+def instances(block, sizes):
+    """Instance names of one block: CC in its shares, the others once."""
+    shares = cc_shares(sizes)
+    if block.table == "cc" and shares > 1:
+        return [f"{block.instance}{index}" for index in range(1, shares + 1)]
+    return [block.instance]
+
+
 def blocks(sizes):
     """The tile's blocks at these sizes, with the optional ones that they name."""
     if "gate_stopper" not in sizes:
@@ -107,7 +120,6 @@ def generate(block, sizes):
                                     "middle"), ("rows", "middle"))
     name = block.table
     if name in ("stack", "mirror", "vc_copy"):
-        # the schematic joins the pairs' middle nodes (cascode.merged_subcircuit)
         if name == "stack":
             cell, _ = cascode.generate(block.cell, **stack)
             fingers = stack["fingers"]
@@ -116,8 +128,12 @@ def generate(block, sizes):
             fingers = table["fingers"]
             cell, _ = cascode.generate(block.cell, stack["width"], stack["length"],
                                        fingers, table.get("current_ma", 0.0))
-        return cell, cascode.merged_subcircuit(block.cell, stack["width"], stack["length"],
-                                               fingers)
+        if name == "stack":
+            return cell, cascode.merged_subcircuit(block.cell, stack["width"],
+                                                   stack["length"], fingers)
+        # the mirror copies are drawn with private middles, so the schematic
+        # keeps one middle a finger pair, as LVS compares them
+        return cell, cascode.subcircuit(block.cell, stack["width"], stack["length"], fingers)
     if name == "vc_pmos":
         table = _table(sizes, name, ("width", "length", "unit_fingers", "reference_units",
                                      "output_units", "current_ma"))
@@ -130,7 +146,15 @@ def generate(block, sizes):
     if name in ("rt", "rb", "vc_filter", "snubber_r", "gate_stopper"):
         return rppd.generate(block.cell,
                              **_table(sizes, name, RPPD_KEYS, ("segments", "current_ma")))
-    return cmim_array.generate(block.cell, **_table(sizes, name, CMIM_KEYS))
+    table = dict(_table(sizes, name, CMIM_KEYS))
+    if name == "cc" and cc_shares(sizes) > 1:
+        # one share: a row of the units split evenly among the shares
+        units = table["rows"] * table["columns"]
+        shares = cc_shares(sizes)
+        if units % shares:
+            raise ValueError(f"{units} CC units do not split into {shares} shares")
+        table.update(rows=1, columns=units // shares)
+    return cmim_array.generate(block.cell, **table)
 
 
 # ---------------------------------------------------------------------------
@@ -146,7 +170,8 @@ def netlist(sizes, source="mbark/driver/sizes.toml"):
         parts.append(text)
     lines = [f".subckt {NAME} {' '.join(PORTS)}"]
     for block in tile:
-        lines.append(f"{block.instance} {block.nodes} {block.cell}")
+        for instance in instances(block, sizes):
+            lines.append(f"{instance} {block.nodes} {block.cell}")
     lines.append(f".ends {NAME}")
     parts.append("\n".join(lines) + "\n")
     return "\n".join(parts)

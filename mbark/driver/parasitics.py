@@ -431,10 +431,12 @@ def overlaps(boxes):
 
 
 def share_cell(sizes, shares):
-    """Cell and subcircuit of one CC share, a row of its units."""
-    cc = sizes["cc"]
-    units = cc["rows"] * cc["columns"] // shares
-    return cmim_array.generate("driver_cc_share", cc["width"], cc["length"], 1, units)
+    """Cell and subcircuit of one CC share, as the schematic draws it."""
+    if shares != netlist.cc_shares(sizes):
+        raise ValueError(f"{shares} shares, but the floorplan has "
+                         f"{netlist.cc_shares(sizes)}")
+    block = next(block for block in netlist.BLOCKS if block.table == "cc")
+    return netlist.generate(block, sizes)
 
 
 def stack_wiring(path, cell):
