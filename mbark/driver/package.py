@@ -388,9 +388,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the driver package include")
     parser.add_argument("--sizes", default=SIZES, type=pathlib.Path)
     parser.add_argument("--out", default="build/spice/package.spice", type=pathlib.Path)
+    parser.add_argument("--paths", type=pathlib.Path,
+                        help="paths drawn by mbark.driver.layout, in place of the floorplan's")
     options = parser.parse_args(argv)
     with open(options.sizes, "rb") as handle:
         sizes = tomllib.load(handle)
+    if options.paths:
+        with open(options.paths, "rb") as handle:
+            drawn = tomllib.load(handle)
+        if not drawn.get("path"):
+            print(f"package: {options.paths} holds no [[path]]", file=sys.stderr)
+            return 1
+        sizes["floorplan"]["path"] = drawn["path"]
     text = sizes_include(sizes, source_name(options.sizes))
     options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(text)

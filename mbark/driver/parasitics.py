@@ -258,11 +258,9 @@ def _segment(entry, where, bonded, instances):
 
 def instances(sizes, shares):
     """Instance names of the tile, with CC split into its shares."""
-    names = [block.instance for block in netlist.blocks(sizes)]
-    if shares > 1:
-        names.remove("XCC")
-        names += [f"XCC{index}" for index in range(1, shares + 1)]
-    return names
+    if shares != netlist.cc_shares(sizes):
+        raise ValueError(f"{shares} shares, but the floorplan has {netlist.cc_shares(sizes)}")
+    return [name for block in netlist.blocks(sizes) for name in netlist.instances(block, sizes)]
 
 
 def floorplan(sizes):
