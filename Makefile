@@ -119,8 +119,8 @@ compression-study: build
 tolerance-ends: build
 	$(PY) benches/studies/tolerance_ends.py --jobs 4
 
-layout-estimate-study: install
-	$(PY) benches/studies/layout_estimate.py
+layout-estimate-study: build
+	$(PY) benches/studies/layout_estimate.py --paths build/layout/driver_paths.toml
 
 # ---------------------------------------------------------------------------
 # Pictures of the datasheets, generated from the GDS
@@ -130,6 +130,8 @@ pictures: build
 	klayout -zz -rd gds=build/gds/cascode_s320r4.gds -rd out=doc/cascode_s320r4.png \
 	    -rd width=1000 -rd height=330 -r scripts/render_gds.py
 	$(PY) scripts/floorplan_sketch.py --out doc/floorplan.svg
+	klayout -zz -rd gds=build/gds/driver.gds -rd out=doc/driver_tile.png \
+	    -rd width=900 -rd height=900 -rd texts=1 -rd text_size=18 -r scripts/render_gds.py
 
 clean:
 	rm -rf build spec

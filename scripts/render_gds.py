@@ -4,6 +4,7 @@
 #
 # klayout -zz -rd gds=build/gds/cascode_s320r4.gds -rd out=doc/x.png \
 #         -rd width=1200 -rd height=400 -r scripts/render_gds.py
+# -rd texts=1 shows the labels (pad nets), -rd text_size sets their size.
 # Colours come from the kit's layer properties under $PDK_ROOT.
 
 import os
@@ -28,12 +29,25 @@ if not os.path.isfile(properties):
 pixels_x = int(globals().get("width") or 1200)
 pixels_y = int(globals().get("height") or 400)
 
-view = pya.LayoutView()
+view = pya.LayoutView(True)       # editable: labels of subcells can be hidden
 view.load_layout(gds, True)
 view.load_layer_props(properties)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
+show_texts = str(globals().get("texts") or "0") == "1"
+view.set_config("text-visible", "true" if show_texts else "false")
+if show_texts:                     # -rd texts=1: top-cell labels at a readable size
+    view.set_config("default-text-size", str(globals().get("text_size") or "20"))
+    view.set_config("apply-text-trans", "false")
+    layout = view.cellview(0).layout()
+    top = view.cellview(0).cell_index
+    for cell in layout.each_cell():
+        if cell.cell_index() == top:
+            continue
+        for index in layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(index).each(pya.Shapes.STexts)]
+            for shape in texts:
+                cell.shapes(index).erase(shape)
 view.max_hier()
 view.zoom_fit()
 view.save_image(out, pixels_x, pixels_y)

@@ -411,8 +411,8 @@ def test_cc_shares(estimate):
     assert "XCC" not in tile
     for index in range(1, 5):
         assert tile[f"XCC{index}"][1:] == [f"VCG_cc_share{index}", "VSS", "VSS",
-                                           "driver_cc_share"]
-    share = fields(estimate, "driver_cc_share")
+                                           "driver_cc"]
+    share = fields(estimate, "driver_cc")
     assert list(share) == ["XC1"]
     assert share["XC1"][-2:] == ["w=41u", "l=41u"]
 

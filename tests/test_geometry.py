@@ -111,3 +111,41 @@ def test_ring_netlist_stand_in(tmp_path):
     ports = tmp_path / "ports.spice"
     ports.write_text(".subckt ring B C\n.ends ring\n")
     assert "ports" in geometry.ring_netlist_ok(ports, "ring")
+
+
+# ---------------------------------------------------------------------------
+# Extracted MIM units of a tile
+# ---------------------------------------------------------------------------
+
+def flat_tile(units, size="20u"):
+    lines = [f"X{index} VB VSS cap_cmim l={size} w={size}" for index in range(units)]
+    return ".subckt tile VB VSS\n" + "\n".join(lines) + "\n.ends tile\n"
+
+
+@pytest.mark.parametrize("units, size, ok", [(8, "20u", True), (7, "20u", False),
+                                             (9, "20u", False), (8, "19u", False)])
+def test_extracted_units(tmp_path, units, size, ok):
+    # the schematic places the four-unit array twice: eight 20 um units
+    _, _, schematic = cases.placed_arrays(2)
+    spice_path = tmp_path / "tile.spice"
+    spice_path.write_text(schematic)
+    flat = tmp_path / "flat.spice"
+    flat.write_text(flat_tile(units, size))
+    problem = geometry.extracted_units_ok(spice_path, flat, "tile")
+    assert (problem is None) == ok
+
+
+def test_extracted_units_missing_and_garbled(tmp_path):
+    _, _, schematic = cases.placed_arrays(2)
+    spice_path = tmp_path / "tile.spice"
+    spice_path.write_text(schematic)
+    with pytest.raises(OSError):
+        geometry.extracted_units_ok(spice_path, tmp_path / "none.spice", "tile")
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt tile VB VSS\nR1 VB VSS 1k\n.ends tile\n")
+    with pytest.raises(geometry.GeometryError):
+        geometry.extracted_units_ok(spice_path, empty, "tile")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("X1 VB VSS cap_cmim l=20u w=20u\n")
+    with pytest.raises(ValueError):
+        geometry.extracted_units_ok(spice_path, garbled, "tile")

@@ -118,3 +118,70 @@ def test_wide_bench_runs_to_200_ghz():
     assert text.count("2.0903126163759e11") == 2
     assert "6.0285274370111e10" not in text
     assert text.rstrip().endswith(".end")
+
+
+# ---------------------------------------------------------------------------
+# Drawn paths in place of the floorplan's
+# ---------------------------------------------------------------------------
+
+def path_entry(name, length, start="SRC", end="src_mid"):
+    return {"name": name, "kind": "port", "net": "SRC", "start": start, "end": end,
+            "metal": "TopMetal2", "length": length, "width": 10.0}
+
+
+def test_drawn_paths_replace_the_plan(tmp_path):
+    study = layout_study()
+    from mbark.driver import netlist
+    planned = netlist.load()
+    drop = next(entry for entry in planned["floorplan"]["path"]
+                if entry["name"] == "src_drop")
+    longer = dict(drop, length=drop["length"] * 2)
+    segments = [longer if entry["name"] == "src_drop" else entry
+                for entry in planned["floorplan"]["path"]]
+    drawn_file = tmp_path / "paths.toml"
+    drawn_file.write_text("".join(
+        "[[path]]\n" + "".join(f"{key} = {value!r}\n".replace("'", '"')
+                               for key, value in entry.items()) + "\n"
+        for entry in segments))
+    laid = study.drawn(planned, drawn_file)
+    assert planned["floorplan"]["path"] != laid["floorplan"]["path"]
+    table = {row[0]: row for row in study.path_table(planned, laid)}
+    _, net, kind, old, new = table["src_drop"]
+    assert (net, kind) == ("SRC", "port")
+    # twice the length: more than twice the inductance (Grover, the log grows)
+    assert new > 2 * old
+    others = [row for name, row in table.items()
+              if name != "src_drop" and not name.startswith("sum")]
+    assert all(row[3] == row[4] for row in others)
+    assert table["sum port"] is not None
+
+
+def test_a_path_in_one_plan_only(tmp_path):
+    study = layout_study()
+    from mbark.driver import netlist
+    planned = netlist.load()
+    segments = planned["floorplan"]["path"] + [path_entry("src_extra", 10.0,
+                                                          "src_mid", "src_far")]
+    laid = study.merge(planned, {})
+    laid["floorplan"]["path"] = segments
+    rows = study.path_table(planned, laid)
+    extra = [row for row in rows if row[0] == "src_extra"]
+    assert extra and extra[0][3] is None and extra[0][4] > 0
+    # and the other way round
+    back = [row for row in study.path_table(laid, planned) if row[0] == "src_extra"]
+    assert back[0][3] > 0 and back[0][4] is None
+
+
+def test_drawn_file_missing_or_empty(tmp_path):
+    study = layout_study()
+    from mbark.driver import netlist
+    with pytest.raises(OSError):
+        study.drawn(netlist.load(), tmp_path / "none.toml")
+    empty = tmp_path / "empty.toml"
+    empty.write_text("# no path\n")
+    with pytest.raises(ValueError):
+        study.drawn(netlist.load(), empty)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[path]\nname = 1\n")
+    with pytest.raises(ValueError):
+        study.drawn(netlist.load(), garbled)

@@ -69,14 +69,26 @@ def instances(circuit):
 
 
 def pairs(editor, table):
-    """Gate count of a cascode block, XL1 under XU1 on one middle net, and a finger's w, l."""
+    """Gate count of a cascode block and a finger's w, l. The stack is one
+    XL1 under XU1 on the shared middle M; the mirror copies are drawn with
+    private middles, XLi under XUi on Mi, one pair a finger."""
     units = instances(editor.get_subcircuit_named(BLOCK[table].cell))
-    assert set(units) == {"XL1", "XU1"}
-    lower, upper = units["XL1"], units["XU1"]
-    assert lower["nodes"][0] == upper["nodes"][2] == "M"
-    assert {lower["model"], upper["model"]} == {"sg13_lv_nmos"}
-    assert (lower["w"], lower["l"], lower["ng"]) == (upper["w"], upper["l"], upper["ng"])
-    return lower["ng"], (lower["w"] / lower["ng"], lower["l"])
+    count = len(units) // 2
+    assert set(units) == {f"X{side}{index}" for side in "LU"
+                          for index in range(1, count + 1)}
+    shared = count == 1 and table == "stack"
+    total, unit = 0, None
+    for index in range(1, count + 1):
+        lower, upper = units[f"XL{index}"], units[f"XU{index}"]
+        middle = "M" if shared else f"M{index}"
+        assert lower["nodes"][0] == upper["nodes"][2] == middle
+        assert {lower["model"], upper["model"]} == {"sg13_lv_nmos"}
+        assert (lower["w"], lower["l"], lower["ng"]) == (upper["w"], upper["l"], upper["ng"])
+        total += lower["ng"]
+        finger = (lower["w"] / lower["ng"], lower["l"])
+        assert unit in (None, finger)
+        unit = finger
+    return total, unit
 
 
 def rewritten(folder, table, key=None, value=None):
@@ -131,13 +143,23 @@ def test_tile_ports_and_instances(editor, sizes):
 
     # one instance a block
     placed = instances(tile)
-    assert list(placed) == [block.instance for block in netlist.blocks(sizes)]
+    assert list(placed) == [name for block in netlist.blocks(sizes)
+                            for name in netlist.instances(block, sizes)]
     defined = set(editor.get_subcircuit_names())
     for block in netlist.blocks(sizes):
-        cell = placed[block.instance]["model"]
-        assert cell == block.cell and cell in defined
-        assert len(placed[block.instance]["nodes"]) == len(
-            ports(editor.get_subcircuit_named(cell)))
+        for name in netlist.instances(block, sizes):
+            cell = placed[name]["model"]
+            assert cell == block.cell and cell in defined
+            assert len(placed[name]["nodes"]) == len(
+                ports(editor.get_subcircuit_named(cell)))
+
+
+def test_cc_in_shares(editor, sizes):
+    # four one-unit shares as drawn, one against each stack row
+    placed = instances(editor.get_subcircuit_named(netlist.NAME))
+    assert netlist.cc_shares(sizes) == 4
+    assert [name for name in placed if name.startswith("XCC")] == [
+        "XCC1", "XCC2", "XCC3", "XCC4"]
 
 
 def test_only_kit_devices_and_no_multiplier(text, editor, sizes):
@@ -187,8 +209,9 @@ def test_no_gate_stopper_keeps_the_schematic(sizes):
 
     # the tile's lines of BLOCKS, no stopper cell
     tile = text[text.index(f".subckt {netlist.NAME} "):].splitlines()
-    assert tile[1:-1] == [f"{block.instance} {block.nodes} {block.cell}"
-                          for block in netlist.BLOCKS]
+    assert tile[1:-1] == [f"{name} {block.nodes} {block.cell}"
+                          for block in netlist.BLOCKS
+                          for name in netlist.instances(block, plain)]
     assert "driver_gate_stopper" not in text
 
 
@@ -267,7 +290,9 @@ def test_resistors_sum_to_sizes(editor, sizes, table):
 def test_capacitor_arrays_follow_sizes(editor, sizes, table):
     wanted = sizes[table]
     units = instances(editor.get_subcircuit_named(BLOCK[table].cell)).values()
-    assert len(units) == wanted["rows"] * wanted["columns"]
+    # CC is placed in shares, each share one array cell
+    shares = netlist.cc_shares(sizes) if table == "cc" else 1
+    assert len(units) * shares == wanted["rows"] * wanted["columns"]
     for unit in units:
         assert unit["model"] == "cap_cmim"
         assert (unit["w"], unit["l"]) == pytest.approx((wanted["width"], wanted["length"]))

@@ -45,6 +45,40 @@ def trial(path):
     return sizes, change.get("about", path.stem)
 
 
+def drawn(sizes, path):
+    """Sizes whose [[floorplan.path]] are the segments mbark.driver.layout drew."""
+    with open(path, "rb") as handle:
+        segments = tomllib.load(handle).get("path")
+    if not segments:
+        raise ValueError(f"{path} holds no [[path]]")
+    changed = merge(sizes, {})
+    changed["floorplan"]["path"] = segments
+    return changed
+
+
+def path_table(planned, laid):
+    """(name, net, kind, planned pH, drawn pH) of every path of either plan,
+    None where a plan has no path of that name; then one row a net and kind
+    with the summed inductance."""
+    def henries(sizes):
+        return {segment.name: segment for segment in parasitics.floorplan(sizes).segments}
+    before, after = henries(planned), henries(laid)
+    rows = []
+    for name in list(before) + [name for name in after if name not in before]:
+        segment = before.get(name) or after[name]
+        rows.append((name, segment.net, segment.kind,
+                     before[name].inductance * 1e12 if name in before else None,
+                     after[name].inductance * 1e12 if name in after else None))
+    totals = {}
+    for name, net, kind, old, new in rows:
+        sums = totals.setdefault((net, kind), [0.0, 0.0])
+        sums[0] += old or 0.0
+        sums[1] += new or 0.0
+    rows += [(f"sum {kind}", net, kind, old, new)
+             for (net, kind), (old, new) in totals.items()]
+    return rows
+
+
 def library_stack(sizes):
     """The library cell drawn at the sizes of the tile's stack."""
     keys = ("width", "length", "fingers", "current_ma", "rows", "middle")
@@ -118,6 +152,9 @@ def main(argv=None):
     parser.add_argument("--wiring", action="store_true",
                         help="add the stack's own capacitance, from signoff's extraction "
                              "of its library cell")
+    parser.add_argument("--paths", type=pathlib.Path,
+                        help="segments drawn by mbark.driver.layout, in place of the "
+                             "floorplan's")
     parser.add_argument("--corners", nargs="+", default=["ff_cold", "ss_hot", "tt"],
                         choices=sorted(CORNERS))
     parser.add_argument("--out", type=pathlib.Path,
@@ -128,6 +165,14 @@ def main(argv=None):
 
     sizes, about = trial(options.trial)
     name = options.trial.stem if options.trial else "sizes"
+    if options.paths:
+        planned, sizes = sizes, drawn(sizes, options.paths)
+        name += "_drawn"
+        print(f"  {'path':16s} {'net':>7s} {'kind':6s} {'planned pH':>10s} {'drawn pH':>9s}")
+        for path, net, kind, old, new in path_table(planned, sizes):
+            print(f"  {path:16s} {net:>7s} {kind:6s} "
+                  f"{'-' if old is None else f'{old:.2f}':>10s} "
+                  f"{'-' if new is None else f'{new:.2f}':>9s}")
     if options.wiring and options.schematic:
         parser.error("--wiring adds to the estimate netlist, not to the schematic")
     folder = options.out / (name + ("_schematic" if options.schematic else "")

@@ -222,6 +222,23 @@ def bypass_present(path, top_name, schematic):
     return 1, "present"
 
 
+def extracted_units_ok(schematic, extracted, top_name):
+    """The extracted tile holds the schematic's cap_cmim units, size for size."""
+    wanted = arrays_in(pathlib.Path(schematic).read_text(), top_name)
+    sizes = sorted((d.parameters["w"], d.parameters["l"])
+                   for count, devices in wanted.values()
+                   for d in devices * count)
+    flat = spice.read(pathlib.Path(extracted).read_text(), top_name)
+    found = sorted((d.parameters["w"], d.parameters["l"])
+                   for d in flat.devices if d.model == "cap_cmim")
+    if not found:
+        raise GeometryError(f"the extracted {top_name} holds no cap_cmim unit")
+    if found != sizes:
+        return (f"the extracted {top_name} holds {len(found)} MIM units, "
+                f"the schematic {len(sizes)}, or their sizes differ")
+    return None
+
+
 def ring_netlist_ok(path, name):
     """The extracted ring is one net, its port B, with no device."""
     text = pathlib.Path(path).read_text()
@@ -278,6 +295,8 @@ def main(argv=None):
     parser.add_argument("--ring", help="ring cell, placed once in top, or top itself")
     parser.add_argument("--enclosed", default="", help="cells the ring must enclose")
     parser.add_argument("--schematic", help="SPICE that names the bypass arrays")
+    parser.add_argument("--extracted",
+                        help="the tile's extracted SPICE, whose MIM units must match")
     parser.add_argument("--library", action="store_true",
                         help="judge standalone ring and array cells of a library")
     parser.add_argument("--rings", default="", help="ring cells, with --library")
@@ -305,8 +324,13 @@ def main(argv=None):
             results.append(("ring_closed", *ring_closed(options.gds, options.top,
                                                          options.ring, enclosed)))
         if options.schematic:
-            results.append(("bypass_present", *bypass_present(options.gds, options.top,
-                                                               options.schematic)))
+            value, reason = bypass_present(options.gds, options.top, options.schematic)
+            if value and options.extracted:
+                problem = extracted_units_ok(options.schematic, options.extracted,
+                                             options.top)
+                if problem:
+                    value, reason = 0, problem
+            results.append(("bypass_present", value, reason))
     except (OSError, ValueError, RuntimeError) as error:
         print(f"geometry: {error}", file=sys.stderr)
         return 1

@@ -54,6 +54,7 @@ RING_PITCH = 0.68
 TRACK = 0.4               # Metal4 bias track width
 FINGER = 0.3              # Metal3 bias finger width
 RF_NETS = ("RFIN", "RFOUT", "RFLOAD", "SRC")
+DRAIN_WIDTH = 20.0        # TopMetal2 drain line from the stack to RFOUT
 
 
 class LayoutError(ValueError):
@@ -77,6 +78,7 @@ class Tile:
         self.tm2_rf = []         # RF TopMetal2 boxes, kept clear of the plane
         self.vias = []           # TopVia boxes the slits keep away from
         self.segments = []
+        self.plane = None        # the VSS plane's region, once drawn
 
     def box(self, layer, x0, y0, x1, y1, net=None):
         corners = rect(self.top, layer, x0, y0, x1, y1)
@@ -354,7 +356,10 @@ def draw_rf(tile, pads):
     column(tile, "XM12", s, "SRC", "TopMetal2")
     src = [box for name, (net, box) in pads.items() if net == "SRC"]
     bar = (min(b[0] for b in src) + 35, 28.0, max(b[2] for b in src) - 35, 50.0)
-    drop = (s[0] - 2, bar[3] - 1, s[2] + 2, s[3])
+    # the drop runs 20 um east of the spine: 30 um wide, it keeps the
+    # source path near the floorplan's inductance (section 10 of the sizing
+    # report); west of the spine lies CIN
+    drop = (s[0] - 2, bar[3] - 1, s[2] + 22, s[3])
     tile.box("TopMetal2", *drop, net="SRC")
     tile.box("TopMetal2", *bar, net="SRC")
     mid = (drop[0] + drop[2]) / 2
@@ -382,18 +387,22 @@ def draw_rf(tile, pads):
     # drain: spine raised to TopMetal2, east along the stack, north, east to RFOUT
     column(tile, "XM12", d, "RFOUT", "TopMetal2")
     _, rfout = pads["RFOUT"]
-    east = (d[0], d[1], 530.0, d[1] + 10.0)
-    north = (520.0, d[1], 530.0, (rfout[1] + rfout[3]) / 2 + 5.0)
-    into = (520.0, north[3] - 10.0, rfout[0] + 2.0, north[3])
+    # 20 um wide: the drain adds to the choke's bond, and at 10 um the drawn
+    # route (longer than the plan's) cost 0.06 dB of S21 (sizing report, 10.3)
+    wide = DRAIN_WIDTH
+    turn = 520.0 + wide / 2
+    east = (d[0], d[1] + 10.0 - wide, 520.0 + wide, d[1] + 10.0)
+    centre = (rfout[1] + rfout[3]) / 2
+    north = (520.0, east[1], 520.0 + wide, centre + wide / 2)
+    into = (520.0, centre - wide / 2, rfout[0] + 2.0, centre + wide / 2)
     for box in (east, north, into):
         tile.box("TopMetal2", *box, net="RFOUT")
     tile.segment(name="drain_east", kind="port", net="RFOUT", start="RFOUT",
-                 end="drain_turn", metal="TopMetal2", length=525.0 - (d[0] + d[2]) / 2,
-                 width=10.0)
+                 end="drain_turn", metal="TopMetal2", length=turn - (d[0] + d[2]) / 2,
+                 width=wide)
     tile.segment(name="drain_north", kind="port", net="RFOUT", start="drain_turn",
                  end="RFOUT", metal="TopMetal2",
-                 length=(into[1] + into[3]) / 2 - (east[1] + east[3]) / 2
-                 + rfout[0] - 525.0, width=10.0)
+                 length=centre - (east[1] + east[3]) / 2 + rfout[0] - turn, width=wide)
 
     # G2: spine through Metal3 islands to a Metal4 plate, raised to a
     # TopMetal1 strap that joins the CC top plates
@@ -964,6 +973,7 @@ def draw_plane(tile):
     else:
         raise LayoutError("the VSS plane still holds wide plates after 40 passes of slits")
     plane = plane - region_of(slits)
+    tile.plane = plane
     number, datatype = LAYER["TopMetal1"]
     for polygon in plane.each():
         points = [(point.x / DBU, point.y / DBU)

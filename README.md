@@ -68,7 +68,16 @@ run. The configurations are given in the following table.
 | Configuration              | Contents                                   |
 |----------------------------|--------------------------------------------|
 | `signoff/primitives.toml`  | primitive cells, the kit PCell comparison, the ring and array checks, the driver-sized stack and pad benches, the strap_open fault |
-| `signoff/driver.toml`      | the driver tile (schematic until its layout exists, with the floorplan's port paths in the package include), sparam, supply, ripple, p1db, imd3 and volterra benches, the gmo11 fault, every locked row |
+| `signoff/tile.toml`        | the drawn driver tile: drc, lvs against the schematic, pex, the geometry bench (guard ring and bypass arrays), the strap_open and ring_cut faults |
+| `signoff/driver.toml`      | the driver's rows on its schematic, with the drawn port paths in the package include: sparam, supply, ripple, p1db, imd3 and volterra benches, the gmo11 and half_fingers faults, every locked row |
+
+The tile is signed off in `signoff/tile.toml`, not in `driver.toml`: with
+the layout set there, signoff runs every row on Magic's netlist, in which
+each of the stack's 640 fingers is its own device, and the benches do not
+fit CI on it (section 4). `driver.toml` takes the layout once the finger-merged extraction exists.
+Metal density is not checked on the tile: the tile is a block of a shuttle
+die, and fill is added at the chip level, where density is judged over the
+die.
 
 The limits and corners are copies of the locked files, made with
 `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares
@@ -182,8 +191,8 @@ following make targets.
 | `make ripple-settle-study` | the ripple bench's 1 MHz case with its phase start against plainly settled runs, at three Newton tolerances |
 | `make compression-study` | p1db and imd3 benches with settling, step, record, levels and tolerance changed one at a time |
 | `make tolerance-ends`  | p1db and imd3 benches at both ends of IREF and LS, and the end where each row is worst |
-| `make layout-estimate-study` | sparam bench to 200 GHz on the floorplan's estimate netlist, inside paths at twice their inductance |
-| `make pictures`        | the datasheets' pictures: cascode_s320r4 rendered from its GDS by KLayout, and the floorplan sketch |
+| `make layout-estimate-study` | sparam bench to 200 GHz on the estimate netlist with the paths drawn by the tile's layout, inside paths at twice their inductance; prints the drawn and the planned inductance of each path |
+| `make pictures`        | the datasheets' pictures: cascode_s320r4 and the driver tile rendered from their GDS by KLayout, and the floorplan sketch |
 
 ## 6 Repository
 
@@ -196,7 +205,7 @@ The repository is laid out as follows.
 | `mbark/primitives/`  | one generator a file, and the library of sizes     |
 | `mbark/checks/`      | the project's own checks, such as the PCell comparison |
 | `mbark/volterra/`    | extraction, operators, checks, the driver's model and its sizing sweep |
-| `mbark/driver/`      | sizes and floorplan, schematic writer, package model, pre-layout parasitic estimate and reference check of the driver |
+| `mbark/driver/`      | sizes and floorplan, schematic writer, tile layout, package model, pre-layout parasitic estimate and reference check of the driver |
 | `mbark/measure/`     | figures of the bench runs: S-parameters and mu, coherent records, ripple, p1db and imd3 figures, device voltages, the post scripts' command line |
 | `mbark/build.py`     | writes every GDS and subcircuit into `build/`      |
 | `scripts/`           | KLayout scripts and the floorplan sketch          |
