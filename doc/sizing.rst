@@ -18,7 +18,8 @@ VC branch current, which ``mbark/volterra/sizing.py`` writes into
 sizes.toml, and the input study of section 5.3 the input capacitor. Section
 9 plans the layout against an estimate of its wiring and chooses the sizes
 again with it, which added a gate stopper, changed the snubber and set COUT
-and RT.
+and RT. Section 10 gives the drawn tile, its sign-off, and its paths against
+the plan's.
 
 Every figure below is from the schematic with the kit's models, without
 extraction, and without mismatch except the yield row of section 4. Section
@@ -772,7 +773,10 @@ following table.
 The greatest S21 of the halved tile is 7.71 dB (ff_cold), below the 10 dB of
 row s21 at every condition, so the fault will be caught on the schematic.
 The loss is larger than the review's 3.8 dB, because the fault halves the
-current with the fingers. Its signoff entry comes with the layout.
+current with the fingers. It is now the [[fault]] half_fingers of
+``driver.toml`` (``tests/faults/half_fingers.patch``, which changes
+sizes.toml). With the sizes of section 10 it is caught by row s21 at
+6.52 dB at ss_hot, the greatest of its 24 values 8.79 dB (section 10.2).
 
 6 Model against a transient
 ===========================
@@ -1509,3 +1513,216 @@ and -9.11 dB. The G1 wiring is mostly the poly bars and Metal1 straps of
 fewer and wider fingers, or poly heads in place of a continuous bar, are the
 levers left for the tile. The miss is listed in ``signoff/pending`` with
 these figures, under the row mbark:driver:layout.
+
+10 Drawn tile
+=============
+
+``mbark/driver/layout.py`` draws the tile from sizes.toml (``make build``
+writes ``build/gds/driver.gds``). Every device is an instance of the
+primitive cell that ``mbark/driver/netlist.py`` generates for its block,
+placed at its ``[[floorplan.block]]`` corner. The assembly itself draws
+only pads, wires, via stacks, the guard ring and the VSS plane. It refuses
+a floorplan whose pad overlaps a block, whose blocks overlap, or which lacks
+a path that it draws (``tests/test_layout.py``).
+
+10.1 Assembly
+-------------
+
+The picture below is rendered from the GDS by ``make pictures``
+(``scripts/render_gds.py``, with the top cell's labels). The pads on the
+south edge are, from west to east, RFIN, SRC1 to SRC4 and RFLOAD. RFOUT is
+on the east edge, and the other twelve pads are VSS1 to VSS12. VDD and IREF
+are labelled on Metal4 at the north and west edges of the tile.
+
+.. figure:: driver_tile.png
+   :width: 100 %
+
+   The driver tile, from ``build/gds/driver.gds`` by ``make pictures``
+
+The arrangement is as follows.
+
+- The source spine of the stack rises to TopMetal2 and drops 30 um wide onto
+  a TopMetal2 bar, 22 um wide, that joins the four SRC pads.
+- The drain spine rises to TopMetal2 and runs 20 um wide east along the
+  stack, north, and into RFOUT. COUT and the snubber sit under the drain
+  line, each with its own Metal5 tab to the plane.
+- The G2 spine goes through Metal3 islands to a Metal4 plate, and from there
+  to a TopMetal1 strap over the four CC shares. These are placed as a block of
+  two by two above the stack, with their top plates bridged. This departs
+  from the plan's "one share against each row's gate strap"; the cost is
+  given in section 10.3.
+- CIN and RT lie between the RFIN pad and the stack, and the gate stopper
+  drives the G1 bus on Metal2.
+- The bias blocks lie north of the stack inside the ring. Metal3 runs
+  north-south and Metal4 east-west in them.
+- One guard ring, 1 um wide, surrounds every block, and every block's own
+  ring is tied to it.
+- VSS is a TopMetal1 plane of 620 by 605 um. It is kept 5 um from the
+  RF TopMetal2, and every ground pad joins it through a TopMetal2 tab and
+  TopVia2 outside the pad opening. Slits 3 um wide leave no part of the
+  plane 30 um wide (Layout Rules, section 7.3).
+
+The mirror copies (driver_mirror, driver_vc_copy) are drawn with a private
+middle net for each finger pair. The schematic now writes them the same way,
+since LVS compares the two, and the CC array is written as four one-unit
+shares, XCC1 to XCC4.
+
+10.2 Sign-off of the tile
+-------------------------
+
+The tile is signed off in ``signoff/tile.toml``: drc on the kit's deck, lvs
+against ``build/spice/driver.spice``, pex, and the geometry bench on the
+tile. The bench's ring_closed item checks for one closed loop in Activ, pSD
+and Metal1 around every block cell. Its bypass_present item checks that every
+cmim array of the schematic is placed with its unit count, the CC array in
+its four shares, and that Magic's netlist holds the same MIM units, size for
+size. Metal density is not checked on the tile. The tile is a block of a
+shuttle die, fill is added at the chip level, and density is judged over the
+whole die. A full ``signoff run signoff/tile.toml`` on this commit gave the
+results in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - pass, the kit's main deck and its recommended rules
+   * - lvs
+     - pass; the layout and the schematic match
+   * - pex
+     - pass; 2099 fF of wiring capacitance, no resistors (parasitics "c")
+   * - tile_ring_closed, tile_bypass_present
+     - 1 and 1
+   * - strap_open (G2 strap of one row of the stack opened)
+     - caught by lvs: 17 transistors in the layout against 16
+   * - ring_cut (every guard ring cut by 0.1 um, under Act.b)
+     - caught by drc (Cnt.g, contacts left in the gap) and by
+       tile_ring_closed (0)
+
+The locked rows ring_closed and bypass_present of ``driver.toml`` are
+measured in tile.toml under the project rows tile_ring_closed and
+tile_bypass_present, by the same bench with the same limits.
+``driver.toml`` still runs its rows on the schematic. With the layout set
+there, every row would run on Magic's netlist, in which each of the stack's
+640 fingers is its own device, and the transient benches do not fit CI on
+it. The finger-merged netlist that lets ``driver.toml`` take the layout is
+the next step. The half_fingers fault (the stack at 160 fingers) is a fault
+of ``driver.toml``. On the schematic it is caught by row s21, at 6.52 dB at
+ss_hot.
+
+10.3 Drawn and planned paths
+----------------------------
+
+``layout.py`` writes the segments it drew to
+``build/layout/driver_paths.toml`` in the schema of ``[[floorplan.path]]``.
+``make build`` writes the package include from them, so
+``signoff run signoff/driver.toml`` on the schematic carries the drawn port
+paths. ``make layout-estimate-study`` runs the estimate netlist on them
+(``--paths``) and prints the inductance of each path in both plans, by the
+Grover formula of section 9.2. The table below gives the paths whose drawn
+inductance differs from the planned one by more than 10 pH. Every VSS path
+is a straight line from the middle of the stack to its pad, as planned, and
+these lie between 80 % and 127 % of the planned value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Planned
+     - Drawn
+     - Why
+   * - src_drop
+     - 12.76 pH
+     - 19.48 pH
+     - 53.6 um from the middle of the source spine to the bar, not 30 um
+   * - src_bar2, src_bar3
+     - 20.72, 20.72 pH
+     - 3.08, 42.38 pH
+     - the drop lands next to SRC2, not halfway between SRC2 and SRC3
+   * - drain_east, drain_north
+     - 147.84, 234.05 pH
+     - 81.94, 318.88 pH
+     - a shorter run along the stack and a longer one north to RFOUT
+   * - gate_bus
+     - 80.40 pH
+     - 20.87 pH
+     - 29.6 um of Metal2, not 100 um
+   * - rfload_line
+     - 101.28 pH
+     - 18.36 pH
+     - COUT is placed next to RFLOAD
+   * - cc_share1 to cc_share4
+     - 2.37, 2.37, 15.55, 15.55 pH
+     - 15.56, 41.73, 41.73, 72.45 pH
+     - the shares sit in a block of two by two; the route runs from the G2
+       spine to each plate's middle
+
+The first layout drew the source drop and the drain line 10 um wide. With
+those widths, the schematic with the drawn port paths gave 10.110 dB of S21
+at ss_hot and 0.725 for s21_yield, a miss (a whole
+``signoff run signoff/driver.toml`` on the layout of 6d5093e, with the
+drawn paths in the package include). At
+30 um and 20 um (``--schematic``), S21 rose to 10.249 dB. The sums of the
+port paths then come to 170 pH on SRC against 163 pH planned, and 401 pH on
+the drain against 382 pH.
+
+The study's figures for each view are given in the following table
+(``python benches/studies/layout_estimate.py --paths
+build/layout/driver_paths.toml`` with the option named, at ff_cold, ss_hot
+and tt, on this commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Least mu above 1 GHz
+     - S21 at ss_hot
+     - S11 worst
+   * - planned paths, inside x 2 (section 9.5)
+     - 1.000570
+     - 10.261 dB
+     - -10.512 dB
+   * - drawn port paths only (``--schematic``)
+     - 1.004913
+     - 10.249 dB
+     - -10.185 dB
+   * - drawn, inside x 1 (``--scale 1``)
+     - 0.970091 at 79.5 GHz
+     - 10.211 dB
+     - -10.263 dB
+   * - drawn, inside x 2 (``--scale 2``)
+     - 0.928739 at 52.5 GHz
+     - 10.259 dB
+     - -10.613 dB
+   * - drawn, inside x 1, with the stack's wiring (``--wiring``)
+     - 0.981585 at 63.1 GHz
+     - 9.522 dB
+     - -9.500 dB
+
+The loss of mu comes from the CC share loop. A copy of the drawn paths with
+the four cc_share paths set back to the plan's lengths and widths
+(exploratory run, ``--scale 2``) gave mu of 1.001618 above 1 GHz. The
+other drawn paths hold mu. Section 9.6 already found that S21 and S11 miss
+with the stack's own wiring. The drawn paths take S21 from 9.575 to
+9.522 dB there.
+
+10.4 Magic's netlist
+--------------------
+
+``signoff sim`` of the sparam bench at tt on Magic's netlist of the tile
+(capacitance only, with the drawn port paths in the package include) used a
+scratch copy of ``driver.toml`` with the layout set. That copy is not kept.
+The run took 2 min 49 s on 8 cores (19 core-minutes) and gave the following
+figures.
+
+- S21 from 8.935 to 10.373 dB (row s21 missed)
+- S11 from -9.022 to -8.357 dB (row s11 missed)
+- least mu 0.9698 (row stability missed)
+- s21_yield 0 at 1.08 V
+
+The miss is larger than the estimate's because Magic's netlist holds the
+wiring of every block and the plane, and not only that of the stack. These
+figures are listed in ``signoff/pending`` under mbark:driver:layout. The
+rows are to be met on the finger-merged extraction by design changes, with
+the CC loop and the G1 wiring as the first levers.

@@ -134,10 +134,19 @@ def test_plane_in_the_top_cell(tile):
 
 
 def test_plane_clear_of_the_rf_lines(tile):
+    # the sheet keeps RF_CLEAR from every RF TopMetal2 box; the VSS landing
+    # pads of ties and tabs, merged into the plane, sit where their blocks are
     _, assembled = tile
+    landings = layout.region_of([box for net, box in assembled.tm1 if net == "VSS"])
+    sheet = assembled.plane - landings
     for box in assembled.tm2_rf:
         near = layout.region_of([layout.grow(box, layout.RF_CLEAR - 0.01)])
-        assert (assembled.plane & near).is_empty(), box
+        assert (sheet & near).is_empty(), box
+    # a landing under an RF line is small: at most 3 um by 3 um
+    for box in assembled.tm2_rf:
+        near = layout.region_of([layout.grow(box, layout.RF_CLEAR - 0.01)])
+        for polygon in (assembled.plane & near).each():
+            assert polygon.area() * DBU * DBU <= 9.0 + 1e-6, (box, polygon)
 
 
 # ---------------------------------------------------------------------------

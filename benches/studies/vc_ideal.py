@@ -21,7 +21,7 @@ from mbark.measure import ripple  # noqa: E402
 from mbark.driver import netlist  # noqa: E402
 from mbark.volterra import driver  # noqa: E402
 
-HOLD = "XCC VCG VSS VSS driver_cc"
+HOLD = "XCC1 VCG VSS VSS driver_cc"     # the first of the four CC shares
 TRACK_DB = 1.0
 
 

@@ -117,6 +117,20 @@ cascode_s320r4) and the two pads (pad_60 and pad_80).
 The log lists them in the order lvs, pex, spec, drc on 8 cores, so they
 appear to run side by side, and their times should not be added.
 
+The tile configuration signs off the drawn driver tile. Its checks, from
+`signoff run signoff/tile.toml` alone on 8 cores and under
+`taskset -c 0,1` (branch issue21-tile, after 6d5093e), are given in the
+following table.
+
+| Check                          | 8 cores | 2 cores |
+|--------------------------------|---------|---------|
+| drc (the kit's deck, no density) | 14 s  | 17 s    |
+| lvs                            | 6 s     | 6 s     |
+| pex                            | 6 s     | 5 s     |
+| spec (geometry bench)          | 7 s     | 15 s    |
+| faults (strap_open, ring_cut twice) | 36 s | 40 s  |
+| whole run                      | 51 s    | 57 s    |
+
 Almost all of the sign-off time is the driver's spec check, run on the
 schematic, whose stack is written as two devices with one middle net
 (sizing report, section 7). Its runs are given in the following table, each
