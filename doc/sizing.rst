@@ -1662,10 +1662,78 @@ The first layout drew the source drop and the drain line 10 um wide. With
 those widths, the schematic with the drawn port paths gave 10.110 dB of S21
 at ss_hot and 0.725 for s21_yield, a miss (a whole
 ``signoff run signoff/driver.toml`` on the layout of 6d5093e, with the
-drawn paths in the package include). At
-30 um and 20 um (``--schematic``), S21 rose to 10.249 dB. The sums of the
-port paths then come to 170 pH on SRC against 163 pH planned, and 401 pH on
-the drain against 382 pH.
+drawn paths in the package include). The study's ``--schematic`` view, on
+copies of the drawn paths with the widths changed, gave the figures in the
+following table. The layout now draws both wider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source drop
+     - Drain line
+     - S21 at ss_hot
+     - S11 worst
+   * - 10 um
+     - 10 um
+     - 10.110 dB (the signoff run above)
+     - -10.273 dB
+   * - 30 um
+     - 10 um
+     - 10.190 dB
+     - -10.216 dB
+   * - 10 um
+     - 20 um
+     - 10.166 dB
+     - -10.246 dB
+   * - 30 um
+     - 20 um
+     - 10.246 dB; 10.249 dB as drawn
+     - -10.190 dB; -10.185 dB as drawn
+
+The sums of the port paths then come to 170 pH on SRC against 163 pH
+planned, and 401 pH on the drain against 382 pH. A whole ``signoff run
+signoff/driver.toml`` on the widened layout (8 cores, 9 min 24 s) gave the
+figures in the following table, beside those with the planned port paths
+(section 9.5). Every binding row holds on the schematic, and the half_fingers
+fault is caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Planned port paths
+     - Drawn port paths
+   * - s21
+     - 10.222 dB
+     - 10.249 dB
+   * - s11
+     - -10.209 dB
+     - -10.185 dB
+   * - stability
+     - 1.000001
+     - 1.000001
+   * - op1db
+     - 4.449 dBm
+     - 4.552 dBm
+   * - sideband
+     - 45.84 dBc
+     - 45.76 dBc
+   * - idd
+     - 11.45 mA
+     - 11.47 mA
+   * - vds_0dbm
+     - 1.454 V
+     - 1.456 V
+   * - s21_yield
+     - 0.975
+     - 0.925
+   * - volterra_agreement
+     - 0.880 dB
+     - 0.898 dB
+
+The margins of the drawn run are vc_margin 51.8 mV, m1_margin 51.9 mV and
+reference_margin 53.3 mV. The stretch rows stand as before: sideband_stretch 45.76 dBc at ff_cold
+(missed), iip3 5.24 dBm, and vds_p1db 1.794 V (missed).
 
 The study's figures for each view are given in the following table
 (``python benches/studies/layout_estimate.py --paths

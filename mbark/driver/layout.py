@@ -356,9 +356,9 @@ def draw_rf(tile, pads):
     column(tile, "XM12", s, "SRC", "TopMetal2")
     src = [box for name, (net, box) in pads.items() if net == "SRC"]
     bar = (min(b[0] for b in src) + 35, 28.0, max(b[2] for b in src) - 35, 50.0)
-    # the drop runs 20 um east of the spine: 30 um wide, it keeps the
-    # source path near the floorplan's inductance (section 10 of the sizing
-    # report); west of the spine lies CIN
+    # the drop runs 20 um east of the spine: at 30 um wide it keeps the
+    # source path near the floorplan's inductance; at 10 um it cost 0.06 dB
+    # of S21 (sizing report, section 10.3). West of the spine lies CIN.
     drop = (s[0] - 2, bar[3] - 1, s[2] + 22, s[3])
     tile.box("TopMetal2", *drop, net="SRC")
     tile.box("TopMetal2", *bar, net="SRC")
@@ -388,7 +388,8 @@ def draw_rf(tile, pads):
     column(tile, "XM12", d, "RFOUT", "TopMetal2")
     _, rfout = pads["RFOUT"]
     # 20 um wide: the drain adds to the choke's bond, and at 10 um the drawn
-    # route (longer than the plan's) cost 0.06 dB of S21 (sizing report, 10.3)
+    # route (longer than the plan's) cost 0.08 dB of S21 (sizing report,
+    # section 10.3)
     wide = DRAIN_WIDTH
     turn = 520.0 + wide / 2
     east = (d[0], d[1] + 10.0 - wide, 520.0 + wide, d[1] + 10.0)
