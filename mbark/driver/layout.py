@@ -611,6 +611,14 @@ def pad_at(tile, metal, x, y, wide=0.3, tall=0.5):
     tile.box(metal, x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2)
 
 
+def rise(tile, x, y, metal2=(0.3, 0.5)):
+    """Via1 and Via2 stacked at (x, y), with their Metal2 and Metal3 pads."""
+    cut_at(tile, "Via1", x, y)
+    pad_at(tile, "Metal2", x, y, *metal2)
+    cut_at(tile, "Via2", x, y)
+    pad_at(tile, "Metal3", x, y)
+
+
 def land(tile, x, y, low, high, horizontal_m2=False):
     """Single cuts stacked at (x, y) from low to high, with pads of minimum area."""
     first, last = METALS.index(low), METALS.index(high)
@@ -651,20 +659,14 @@ def draw_bias(tile, rf):
 
     # XM3: G2 between the drain strips, D on its bar, G1 between the source strips
     x, y = m3.at(1.645, 2.51)
-    cut_at(tile, "Via1", x, y)
-    pad_at(tile, "Metal2", x, y, 0.5, 0.3)
-    cut_at(tile, "Via2", x, y)
-    pad_at(tile, "Metal3", x, y)
+    rise(tile, x, y, (0.5, 0.3))
     drop(tile, x, y, "T_VCG")
     x, y = m3.at(3.6, 3.04)
     cut_at(tile, "Via2", x, y)
     pad_at(tile, "Metal3", x, y)
     drop(tile, x, y, "T_IREF")
     x, y = m3.at(0.845, -0.51)
-    cut_at(tile, "Via1", x, y)
-    pad_at(tile, "Metal2", x, y, 0.5, 0.3)
-    cut_at(tile, "Via2", x, y)
-    pad_at(tile, "Metal3", x, y)
+    rise(tile, x, y, (0.5, 0.3))
     drop(tile, x, y, "B_IREF")
     x0, y0 = m3.at(2.0, -1.74)
     x1, y1 = m3.at(2.5, -0.94)
@@ -676,10 +678,7 @@ def draw_bias(tile, rf):
     x1, y1 = vcn.at(0.845, 2.64)
     tile.box("Metal1", x0, y0, x1, y1)
     x, y = vcn.at(0.45, 2.51)
-    cut_at(tile, "Via1", x, y)
-    pad_at(tile, "Metal2", x, y)
-    cut_at(tile, "Via2", x, y)
-    pad_at(tile, "Metal3", x, y)
+    rise(tile, x, y)
     drop(tile, x, y, "T_VCG")
     x, y = vcn.at(0.97, 2.99)
     cut_at(tile, "Via2", x, y)
@@ -689,10 +688,7 @@ def draw_bias(tile, rf):
     x1, y1 = vcn.at(1.2, -0.38)
     tile.box("Metal1", x0, y0, x1, y1)
     x, y = vcn.at(1.045, -0.51)
-    cut_at(tile, "Via1", x, y)
-    pad_at(tile, "Metal2", x, y)
-    cut_at(tile, "Via2", x, y)
-    pad_at(tile, "Metal3", x, y)
+    rise(tile, x, y)
     drop(tile, x, y, "B_IREF")
     x0, y0 = vcn.at(0.05, -1.74)
     x1, y1 = vcn.at(0.25, -0.94)
@@ -717,19 +713,13 @@ def draw_bias(tile, rf):
 
     # XSU: S down to VCG, G up to IREF, D up to VDD
     x, y = su.at(0.15, 0.095)
-    cut_at(tile, "Via1", x, y)
-    pad_at(tile, "Metal2", x, y)
-    cut_at(tile, "Via2", x, y)
-    pad_at(tile, "Metal3", x, y)
+    rise(tile, x, y)
     drop(tile, x, y, "B_VCG")
     x0, y0 = su.at(0.71, 0.68)
     x1, y1 = su.at(0.97, 1.3)
     tile.box("Metal1", x0, y0, x1, y1)
     x, y = su.at(0.84, 1.095)
-    cut_at(tile, "Via1", x, y)
-    pad_at(tile, "Metal2", x, y)
-    cut_at(tile, "Via2", x, y)
-    pad_at(tile, "Metal3", x, y)
+    rise(tile, x, y)
     drop(tile, x, y, "T_IREF")
     x, y = su.at(1.53, 1.295)
     cut_at(tile, "Via2", x, y)
