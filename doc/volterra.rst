@@ -517,6 +517,45 @@ weighs the M2 gate path somewhat more than the transient shows. The earlier
 run of the study, with the bench at reltol 1e-3, read 48.717 and 48.887 dBc
 at 1 MHz as built and held, and 47.807 and 48.395 dBc at 114.29 MHz.
 
+The study was run again on the sizes of the driver sizing report, section
+9.5, with the tile as drawn in its section 10. That tile has the four CC
+shares, the private middles of the mirror copies, and the drawn port paths
+in the package include (``python benches/studies/vc_ideal.py --corner tt``
+on branch issue21-tile after 6d5093e). The figures are given in the
+following table. The held tile now misses the 1 dB of finding 2.6, and the
+study exits with status 1. Which change of sections 9 and 10 moved it was
+not separated. The locked row volterra_agreement (3 dB) reads 0.898 dB on
+the same sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile, ripple
+     - Model
+     - Transient
+     - Difference
+     - M2 gate path share
+   * - as built, 1 MHz
+     - 48.193 dBc
+     - 47.358 dBc
+     - +0.835 dB
+     - 0.226
+   * - as built, 114.29 MHz
+     - 47.741 dBc
+     - 46.861 dBc
+     - +0.880 dB
+     - 0.201
+   * - VCG held (0.8329 V), 1 MHz
+     - 49.145 dBc
+     - 47.839 dBc
+     - +1.306 dB
+     - 0.000
+   * - VCG held, 114.29 MHz
+     - 48.565 dBc
+     - 47.321 dBc
+     - +1.244 dB
+     - 0.001
+
 6.5 Full case against a settled run
 -----------------------------------
 
