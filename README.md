@@ -90,13 +90,19 @@ times are given in the following table.
 
 | Step     | 8 cores | 2 cores | Run                                      |
 |----------|---------|---------|------------------------------------------|
-| install  | 18 s    | 18 s    | `.ci/run` on clean clones of 5e3385e     |
-| test     | 75 s    | 78 s    | same runs                                |
-| build    | 4 s     | 4 s     | same runs                                |
-| signoff  | 359 s   | 1247 s  | same runs, both configurations           |
-| total    | 456 s   | 1347 s  | same runs                                |
+| install  | 28 s    | 24 s    | `.ci/run` on a clean clone of cbb76b5 (8 cores) and of 709b14a (2 cores) |
+| test     | 116 s   | 118 s   | same runs                                |
+| build    | 8 s     | 8 s     | same runs                                |
+| signoff  | 617 s   | 2122 s  | same runs, primitives, tile and driver   |
+| total    | 769 s   | 2272 s  | same runs                                |
 
-The 2-core run was limited with `taskset -c 0,1`. On b901f7d (8 cores) and
+The 2-core run was limited with `taskset -c 0,1`. Neither run had the
+machine to itself: a ripple study shared the cores during the 8-core run,
+and other simulations ran on cores 2 to 7 during the 2-core run, so both
+totals are upper figures. The clean clones of 5e3385e took 456 s and
+1347 s on 8 and 2 cores, before the tile was drawn; the tile configuration
+adds about a minute, and the driver's spec check on the drawn port paths
+takes about as long as before. On b901f7d (8 cores) and
 4697dc4 (2 cores), before the floorplan estimate, the same steps took 575 s
 and 1343 s, and on 6014a85 515 s and 1605 s, so the machine's speed from run
 to run moves these figures more than the changes between those commits.
