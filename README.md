@@ -100,9 +100,9 @@ The 2-core run was limited with `taskset -c 0,1`. Neither run had the
 machine to itself: a ripple study shared the cores during the 8-core run,
 and other simulations ran on cores 2 to 7 during the 2-core run, so both
 totals are upper figures. The clean clones of 5e3385e took 456 s and
-1347 s on 8 and 2 cores, before the tile was drawn; the tile configuration
-adds about a minute, and the driver's spec check on the drawn port paths
-takes about as long as before. On b901f7d (8 cores) and
+1347 s on 8 and 2 cores, before the tile was drawn. The tile configuration
+adds about a minute (section 4, its own table); how much of the rest of the
+rise came from the shared cores was not separated. On b901f7d (8 cores) and
 4697dc4 (2 cores), before the floorplan estimate, the same steps took 575 s
 and 1343 s, and on 6014a85 515 s and 1605 s, so the machine's speed from run
 to run moves these figures more than the changes between those commits.
