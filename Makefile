@@ -11,12 +11,12 @@ export PDK        := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 export PATH       := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CONFIGS := signoff/primitives.toml signoff/tile.toml signoff/driver.toml
+CONFIGS := signoff/primitives.toml signoff/driver.toml
 
 .PHONY: all install build test signoff pending mirror-mismatch cascode-tran \
         volterra-reference stability-study bias-study sizing driver-model \
         input-study ripple-full vc-ideal-study compression-study tolerance-ends \
-        ripple-settle-study layout-estimate-study pictures clean
+        ripple-settle-study layout-estimate-study merged-check pictures clean
 
 all: build
 
@@ -38,10 +38,7 @@ $(VENV)/.installed: pyproject.toml
 
 build: install
 	$(PY) -m mbark.build --out build
-	$(PY) -m mbark.driver.netlist --sizes mbark/driver/sizes.toml --out build
-	$(PY) -m mbark.driver.layout --sizes mbark/driver/sizes.toml --out build
-	$(PY) -m mbark.driver.package --sizes mbark/driver/sizes.toml \
-	    --paths build/layout/driver_paths.toml --out build/spice/package.spice
+	scripts/build_driver.sh $(PY)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -118,6 +115,9 @@ compression-study: build
 
 tolerance-ends: build
 	$(PY) benches/studies/tolerance_ends.py --jobs 4
+
+merged-check: build
+	$(PY) benches/studies/merged_check.py --jobs 4
 
 layout-estimate-study: build
 	$(PY) benches/studies/layout_estimate.py --paths build/layout/driver_paths.toml

@@ -6,7 +6,9 @@
 * both ends of IREF, each from the devices' own |VDS| - |VDSsat|: the pmos
 * output of the VC branch, the common-source device M1 and the two output
 * devices of the reference. The reference's own replica currents are not
-* counted in IDD.
+* counted in IDD. The tile's devices are probed by their names in the
+* merged extraction (xvcp_xout1 for xvcp.xout1); mbark.driver.benches
+* turns them back into schematic paths for the studies' runs.
 * ---------------------------------------------------------------------------
 
 .param iref=150u
@@ -43,8 +45,8 @@ foreach ir 135u 165u
 
   * margins
   let iref_headroom_v = v(vdd) - v(iref)
-  let vc_margin_v = abs(@n.xdut.xvcp.xout1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xvcp.xout1.nsg13_lv_pmos[vdss])
-  let m1_margin_v = @n.xdut.xm12.xl1.nsg13_lv_nmos[vds] - @n.xdut.xm12.xl1.nsg13_lv_nmos[vdss]
+  let vc_margin_v = abs(@n.xdut.xvcp_xout1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xvcp_xout1.nsg13_lv_pmos[vdss])
+  let m1_margin_v = @n.xdut.xm12_xl1.nsg13_lv_nmos[vds] - @n.xdut.xm12_xl1.nsg13_lv_nmos[vdss]
   let ref_top = abs(@n.xref.xp1.nsg13_lv_pmos[vds]) - abs(@n.xref.xp1.nsg13_lv_pmos[vdss])
   let ref_out = abs(@n.xref.xp2.nsg13_lv_pmos[vds]) - abs(@n.xref.xp2.nsg13_lv_pmos[vdss])
   let reference_margin_v = (ref_top + ref_out - abs(ref_top - ref_out)) / 2

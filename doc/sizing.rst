@@ -1794,3 +1794,283 @@ wiring of every block and the plane, and not only that of the stack. These
 figures are listed in ``signoff/pending`` under mbark:driver:layout. The
 rows are to be met on the finger-merged extraction by design changes, with
 the CC loop and the G1 wiring as the first levers.
+
+11 Extracted netlist
+====================
+
+From this revision the driver's rows run on the extracted tile, and the
+tile's drc, lvs, pex, geometry bench and layout faults moved from
+``signoff/tile.toml`` (section 10.2, removed) into ``signoff/driver.toml``.
+``signoff/driver.toml`` sets the tile's layout and names as its ``extracted``
+netlist Magic's extraction with the parallel fingers merged. ``make build``
+(``scripts/build_driver.sh``) writes the schematic, the layout and the
+package include, has ``signoff extract`` write Magic's netlist, and merges
+it. Magic writes each of the stack's 640 fingers as its own device, so that
+one transient of the split stack took 165 s per 100 ns on one core, which
+does not fit CI.
+
+11.1 Merged netlist
+-------------------
+
+``mbark/driver/merge.py`` merges the transistors that share model, gate,
+bulk, the drain and source pair (in either order), length, finger width and
+every other parameter. Each set becomes one instance with the summed width
+and finger count ``ng``, and the summed diffusion areas and perimeters. Those
+of a turned finger are summed on its other side. The kit's model takes given
+``ad``, ``as``, ``pd`` and ``ps`` as the device's totals. Capacitors,
+resistors, cmim units and rppd bodies are written as Magic gave them. Each
+merged transistor takes the name of its schematic device (``xm12_xl1`` for
+the stack's M1), so that the supply bench can probe it. On the tile the
+merge writes 19 transistors for Magic's 834, and keeps the 163 capacitors
+and 13 resistors. signoff's pex accepts it: it matches the schematic and
+holds more than half of Magic's capacitance.
+
+11.2 Gate fringe of merged fingers
+----------------------------------
+
+The first merged netlist gave up to 1.43 dB more S21 than Magic's netlist,
+and 1.57 dB lower S11 (``make merged-check`` at tt, sparam only). A device of
+``ng`` fingers and the same fingers as separate devices draw the same drain
+current to five digits. The merged device has less gate capacitance, by a
+fixed amount that does not change with bias. The kit gives the outer fringe
+capacitance as ``cfrw = 2e-16 / ng`` for sg13_lv_nmos and ``1e-16 / ng`` for
+sg13_lv_pmos (``sg13g2_moslv_parm.lib``, rfmode 0). A device of ng fingers
+therefore carries the fringe of one finger, while Magic's netlist gives every
+finger its own.
+
+By hand, N fingers of width W_f lose 2 · cfrw · W_f · (N - 1) when merged.
+For 2 um nmos fingers that is 0.80 fF · (N - 1), and for 20 um pmos fingers
+4.0 fF · (N - 1). The AC runs of the following table measured Cgg of N
+separate fingers less that of the merged device, at tt with VGS 0 V and
+VDS 0.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - nmos, 2 um by 0.13 um
+     - pmos, 20 um by 0.5 um
+   * - 2
+     - 0.796 fF
+     - 4.003 fF
+   * - 4
+     - 2.388 fF
+     - 12.009 fF
+   * - 8
+     - 5.572 fF
+     - 28.021 fF
+   * - 16
+     - 11.940 fF
+     - 60.045 fF
+
+Each figure is (N - 1) times 0.796 fF or 4.003 fF. For eight nmos fingers
+the difference was 5.572 fF at four bias points from VGS 0 to 1.2 V.
+The merge therefore puts the missing fringe back as capacitors from gate to
+drain and from gate to source, each cfrw · W_f · (N - 1): 127.6 fF on each
+side of each stack device. ``tests/test_merge.py`` checks the value by hand
+and, by a second simulation, that eight fingers and the merged device with
+its fringe agree within 0.5 % in Cgg. This follows Magic's netlist, which
+signoff names as the one to characterise. The kit's multi-finger form (the
+schematic's) has less gate capacitance. Which of the two silicon follows
+was not measured here.
+
+11.3 Second simulation
+----------------------
+
+``make merged-check`` (``benches/studies/merged_check.py``) runs the sparam
+bench at every corner and condition, and the p1db (tt, 1.08 V) and ripple
+(tt) benches, on the merged netlist and on Magic's, both with the package
+include of the extracted tile. The run on this revision (6 workers) gave
+the largest differences in the following table. All 74 figures are within
+their limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Largest difference
+     - Where
+   * - S21
+     - 0.05 dB
+     - -0.0018 dB
+     - ff_cold, IREF -10 %, LS_min, LG_min
+   * - S11
+     - 0.05 dB
+     - +0.0089 dB
+     - ss_hot, IREF -10 %, LS_max, LG_min
+   * - mu_min
+     - 0.002
+     - -0.0007
+     - ff_cold, IREF +10 %, LS_min, LG_min
+   * - OP1dB
+     - 0.2 dB
+     - +0.0052 dB
+     - tt, 1.08 V
+   * - sideband
+     - 0.2 dB
+     - -0.0024 dB
+     - tt
+
+The runs took the times in the following table, each on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Merged
+     - Magic's
+   * - sparam, one corner (8 conditions)
+     - 1.9 to 3.6 s
+     - 39.6 to 42.5 s
+   * - p1db, tt at 1.08 V
+     - 35.8 s
+     - 226.3 s
+   * - ripple, tt
+     - 40.3 s
+     - 305.8 s
+
+11.4 Wire resistance
+--------------------
+
+``signoff extract signoff/driver.toml -D extracted= -D parasitics=rc`` wrote
+an extraction with wire resistance (4732 resistors, 860 devices, 28 s). The
+same sparam runs compared it with the capacitance-only extraction
+(``merged_check.py --merged build/extracted/driver.spice --magic
+build/extracted/rc/driver.spice --labels c rc --sparam-only``). The
+resistance moves every figure past the limits of the second simulation:
+
+- S21 falls by 0.67 to 0.82 dB (largest at ff_cold, IREF +10 %, LS_min,
+  LG_max)
+- S11 falls by 0.28 to 0.34 dB (it improves)
+- mu_min rises by up to 0.020 (0.9886 to 1.0000 at tt, IREF -10 %, LS_min,
+  LG_max)
+
+Only 11 of the 72 figures, all of them mu_min, were within the limits. One sparam corner took
+about 2 min on one core on the rc extraction, against 24 s on the
+capacitance-only one. The signed-off netlist does not yet carry the
+resistance: a form that keeps the fingers merged (a lumped resistance for
+each merged terminal, reduced from the resistor network) is not built. The
+rows are therefore judged on a netlist whose S21 is 0.7 to 0.8 dB higher
+than with resistance. This is listed in ``signoff/pending`` under
+mbark:study:rc.
+
+11.5 Estimate against Magic's capacitance
+-----------------------------------------
+
+``python benches/studies/net_capacitance.py`` compares the capacitance of
+each RF net in the estimate of section 9.2 with the total that Magic's
+netlist hangs on the net. The estimate is taken with the drawn paths, the
+cmim bottom plates, the pads at 31 fF, and the stack's own wiring from
+cascode_s320r4. The comparison is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate
+     - Magic
+     - Magic / estimate
+   * - RFIN
+     - 75.4 fF
+     - 105.9 fF
+     - 1.40
+   * - G1
+     - 129.9 fF
+     - 151.1 fF
+     - 1.16
+   * - VCG
+     - 215.0 fF
+     - 239.7 fF
+     - 1.11
+   * - RFOUT
+     - 307.9 fF
+     - 359.3 fF
+     - 1.17
+   * - SRC
+     - 370.8 fF
+     - 356.4 fF
+     - 0.96
+   * - RFLOAD
+     - 42.1 fF
+     - 52.1 fF
+     - 1.24
+
+The estimate misses 10 to 40 % on every net but SRC. Magic also counts
+coupling between nets, such as RFIN to G1C (8.7 fF) and RFOUT to SRC
+(67 fF), which the estimate does not hold. The bond pad extracted alone
+(pad_80) holds 30.67 fF, against the 30.7 fF of the hand figure of section 1
+and the 31 fF of the benches. On the extracted tile the package include
+(``package --extracted``) holds no pad or path capacitance, since Magic's
+netlist has both, and keeps the paths' inductance and resistance.
+
+11.6 Rows on the merged extraction
+----------------------------------
+
+A whole ``signoff run signoff/driver.toml`` on this revision (8 cores,
+9 min 37 s) ran every row on the merged extraction. The rows are set beside
+the schematic with the drawn port paths (section 10.3) in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Merged extraction
+     - Worst point on the extraction
+   * - s21
+     - 10.249 dB
+     - 8.945 dB, missed
+     - ss_hot
+   * - s11
+     - -10.185 dB
+     - -8.535 dB, missed
+     - ss_hot
+   * - stability
+     - 1.000001
+     - 0.9797, missed
+     - ff_cold
+   * - op1db
+     - 4.552 dBm
+     - 4.437 dBm
+     - ff_cold, 1.08 V
+   * - sideband
+     - 45.76 dBc
+     - 46.20 dBc
+     - ff_cold
+   * - idd
+     - 11.47 mA
+     - 11.47 mA
+     - ff_cold, 85 C
+   * - vds_0dbm
+     - 1.456 V
+     - 1.451 V
+     - ff_cold
+   * - s21_yield
+     - 0.925
+     - 0, missed
+     - every corner at 1.08 V
+   * - vc_margin, m1_margin, reference_margin
+     - 51.8, 51.9, 53.3 mV
+     - 51.8, 51.9, 53.3 mV
+     - ss_hot 85 C, tt -40 C, ff_cold 85 C
+   * - ring_closed, bypass_present
+     - (layout)
+     - 1 and 1
+     - 
+   * - volterra_agreement, sideband_slope
+     - 0.898 dB, met
+     - not measured
+     - 
+
+The gain, the match and mu miss on the extraction. The extraction's
+capacitance adds to that of the stack's wiring (section 9.6), and the CC
+loop as drawn adds inductance (section 10.3). The design changes that
+recover the rows are the next step. The volterra bench builds its model
+from the schematic's subcircuits of the stack, COUT and the snubber, and the
+flat extracted netlist has none. Its driver figures are therefore left
+unprinted, while the reference stage's figures still stand (volterra_reference
+0.091 dB). The half_fingers fault can catch nothing while row s21 already
+misses without it. It is listed in ``signoff/pending``, and so are the rows
+that miss.

@@ -355,6 +355,22 @@ def test_pads_move_to_their_paths():
     assert sorted(pads) == ["C_RFIN", "C_RFLOAD"]
 
 
+def test_extracted_include_holds_no_capacitor():
+    # the extracted tile holds its pads and wires: paths keep L and R only
+    sizes = copy.deepcopy(REAL)
+    paths = parasitics.port_paths(sizes)
+    plain = package.include(package.check(sizes), paths=paths)
+    text = package.include(package.check(sizes), paths=paths, extracted=True)
+    elements, pads = fields(text, "package"), fields(text, "pads")
+    assert not [name for name in elements if name.startswith("C")]
+    assert pads == {}
+    # every other element as in the schematic's include
+    before = fields(plain, "package")
+    assert {name: line for name, line in before.items()
+            if not name.startswith("C")} == elements
+    assert sum(name.startswith(("LT_", "RT_")) for name in elements) == 2 * len(paths)
+
+
 # ---------------------------------------------------------------------------
 # Estimate netlist
 # ---------------------------------------------------------------------------

@@ -56,3 +56,27 @@ def test_idd_against_the_rail_current(tmp_path):
     replica_ma = (165e-6 + 165e-6 / 2 + 75e-6) * 1e3
     assert 8 < figures["idd_ma"] < 12
     assert figures["idd_ma"] == pytest.approx(figures["rail_ma"] - replica_ma, abs=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Device probes: merged extraction names, schematic paths for the studies
+# ---------------------------------------------------------------------------
+
+def test_probes_turned_into_schematic_paths():
+    text = BENCH.read_text()
+    assert "@n.xdut.xvcp_xout1.nsg13_lv_pmos[vds]" in text
+    assert "@n.xdut.xm12_xl1.nsg13_lv_nmos[vdss]" in text
+    turned = benches.hierarchical(text)
+    assert "@n.xdut.xvcp.xout1.nsg13_lv_pmos[vds]" in turned
+    assert "@n.xdut.xm12.xl1.nsg13_lv_nmos[vdss]" in turned
+    assert "@n.xdut.xvcp_xout1" not in turned and "@n.xdut.xm12_xl1" not in turned
+    # the reference is no tile device and keeps its path
+    assert turned.count("@n.xref.xp1.nsg13_lv_pmos") == text.count("@n.xref.xp1.nsg13_lv_pmos")
+
+
+def test_merged_names_match_the_probes():
+    # the merged extraction names its transistors as the bench probes them
+    from mbark.driver import merge
+    flat = {path for path, *_ in merge.flatten(benches.netlist.netlist(netlist.load()),
+                                               "driver")}
+    assert {"xvcp_xout1", "xm12_xl1"} <= flat

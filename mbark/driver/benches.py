@@ -29,9 +29,20 @@ def corner_header(corner, includes):
     return [*corner.header(), *(f".include {path}" for path in includes)]
 
 
+FLAT_PROBE = re.compile(r"(@n\.xdut\.x[^._\s]+)_(x[^.\s]+\.)")
+
+
+def hierarchical(text):
+    """A bench's device probes from the merged extraction's names turned into
+    the schematic's paths: @n.xdut.xvcp_xout1. becomes @n.xdut.xvcp.xout1."""
+    return FLAT_PROBE.sub(r"\1.\2", text)
+
+
 def bench_deck(bench, title, corner, includes):
-    """A bench deck with its title line replaced, set up at corner with includes."""
-    return compose(pathlib.Path(bench).read_text(), title, corner_header(corner, includes))
+    """A bench deck with its title line replaced, set up at corner with includes,
+    for a hierarchical tile (the schematic or the estimate netlist)."""
+    return compose(hierarchical(pathlib.Path(bench).read_text()), title,
+                   corner_header(corner, includes))
 
 
 def write_tile(sizes, folder, source=netlist.SIZES, edits=(), estimate=None, wiring=()):

@@ -295,12 +295,15 @@ def _wire(package, bond):
             f"{{{_g(package.ohm_per_mm)}*{length}}}")
 
 
-def include(package, source="mbark/driver/sizes.toml", paths=()):
+def include(package, source="mbark/driver/sizes.toml", paths=(), extracted=False):
     """Text of the generated package and pads include.
 
     paths are the floorplan's port paths, (name, start, end, henry, ohm,
     farad) with nodes already named: a bond whose pad node pad_NAME ends a
-    path starts there, and that pad's capacitance moves to its node.
+    path starts there, and that pad's capacitance moves to its node. For an
+    extracted tile (extracted), whose netlist already holds the capacitance
+    of its pads and wires, only the paths' inductance and resistance are
+    written, and no capacitor.
     """
     bonds = package.bonds
     low, high = package.paddle_henry
@@ -319,7 +322,8 @@ def include(package, source="mbark/driver/sizes.toml", paths=()):
         for name, start, end, henry, ohm, farad in paths:
             rows.append((f"LT_{name}", start, f"t_{name}", _g(henry)))
             rows.append((f"RT_{name}", f"t_{name}", end, _g(ohm)))
-            rows.append((f"CT_{name}", end, "VSS", _g(farad)))
+            if not extracted:
+                rows.append((f"CT_{name}", end, "VSS", _g(farad)))
         lines += _columns(rows)
 
     lines.append("* bond wires, die side first")
@@ -354,7 +358,7 @@ def include(package, source="mbark/driver/sizes.toml", paths=()):
     lines += _columns([("LCHOKE", f"b_{board.group}", "choke", _g(package.choke_henry)),
                        ("RCHOKE", "choke", "SUPPLY", _g(package.choke_ohm))])
     moved = [bond for bond in bonds if f"pad_{bond.pad}" in ends]
-    if moved:
+    if moved and not extracted:
         lines.append("* pads at the ends of their paths")
         lines += _columns([(f"C_{bond.pad}", f"pad_{bond.pad}", "VSS",
                             _g(package.pad_capacitance)) for bond in moved])
@@ -362,18 +366,22 @@ def include(package, source="mbark/driver/sizes.toml", paths=()):
 
     # Every bond pad is a plain capacitor to VSS until the layout exists.
     lines.append(".subckt pads RFIN RFOUT RFLOAD SRC VSS")
-    rows = [(f"C_{name}", name, "VSS", _g(package.pad_capacitance)) for name in UNBONDED]
-    rows += [(f"C_{bond.pad}", bond.net, "VSS", _g(package.pad_capacitance))
-             for bond in bonds if bond.net != "VSS" and bond not in moved]
-    lines += _columns(rows)
+    if extracted:
+        lines.append("* none: the extracted tile holds its pads' capacitance")
+    else:
+        rows = [(f"C_{name}", name, "VSS", _g(package.pad_capacitance))
+                for name in UNBONDED]
+        rows += [(f"C_{bond.pad}", bond.net, "VSS", _g(package.pad_capacitance))
+                 for bond in bonds if bond.net != "VSS" and bond not in moved]
+        lines += _columns(rows)
     lines += [".ends pads", ""]
     return "\n".join(lines)
 
 
-def sizes_include(sizes, source="mbark/driver/sizes.toml"):
+def sizes_include(sizes, source="mbark/driver/sizes.toml", extracted=False):
     """The include of the sizes' package, with the floorplan's port paths if it has one."""
     paths = parasitics.port_paths(sizes) if "floorplan" in sizes else ()
-    return include(check(sizes), source, paths)
+    return include(check(sizes), source, paths, extracted)
 
 
 def _columns(rows):
@@ -390,6 +398,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/spice/package.spice", type=pathlib.Path)
     parser.add_argument("--paths", type=pathlib.Path,
                         help="paths drawn by mbark.driver.layout, in place of the floorplan's")
+    parser.add_argument("--extracted", action="store_true",
+                        help="for an extracted tile: no pad or path capacitance")
     options = parser.parse_args(argv)
     with open(options.sizes, "rb") as handle:
         sizes = tomllib.load(handle)
@@ -400,7 +410,7 @@ def main(argv=None):
             print(f"package: {options.paths} holds no [[path]]", file=sys.stderr)
             return 1
         sizes["floorplan"]["path"] = drawn["path"]
-    text = sizes_include(sizes, source_name(options.sizes))
+    text = sizes_include(sizes, source_name(options.sizes), options.extracted)
     options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(text)
     for name, value in ends(check(sizes)).items():

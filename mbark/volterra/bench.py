@@ -87,19 +87,29 @@ def main(argv=None):
         reference_bound = rf.limit(options.limits, "volterra_reference", "max")
         tile = driver.Tile(netlist.load(), env["SIGNOFF_CORNER"], folder=folder / "model",
                            header=header, netlist=pathlib.Path(env["SIGNOFF_NETLIST"]))
-        predicted, found = driver_levels(tile)
         reference = reference_levels(header)
-        gradient = check.slope(found)
         reference_gradient = check.slope(reference)
     except (OSError, ValueError, ngspice.SpiceError, ripple.RippleError, rf.RfError,
             KeyError) as error:
         print(f"volterra: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines("driver", found, bound)))
+    # The reference stage does not read the tile. Where the tile cannot be
+    # modelled (a flat extracted netlist), its figures are left unprinted,
+    # which signoff reports as rows with no value, and the reference's stand.
+    try:
+        predicted, found = driver_levels(tile)
+        gradient = check.slope(found)
+    except (OSError, ValueError, ngspice.SpiceError, ripple.RippleError, rf.RfError,
+            KeyError) as error:
+        print(f"volterra: the driver is not modelled: {error}", file=sys.stderr)
+        found = None
+    if found is not None:
+        print("\n".join(lines("driver", found, bound)))
     print("\n".join(lines("reference", reference, reference_bound)))
-    print(f"model_dbc = {predicted:.4f}")
-    print(f"error_db = {check.worst(found).error_db:.4f}")
-    print(f"slope_db_per_db = {gradient:.4f}")
+    if found is not None:
+        print(f"model_dbc = {predicted:.4f}")
+        print(f"error_db = {check.worst(found).error_db:.4f}")
+        print(f"slope_db_per_db = {gradient:.4f}")
     print(f"reference_error_db = {check.worst(reference).error_db:.4f}")
     print(f"reference_slope_db_per_db = {reference_gradient:.4f}")
     return 0

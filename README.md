@@ -68,13 +68,13 @@ run. The configurations are given in the following table.
 | Configuration              | Contents                                   |
 |----------------------------|--------------------------------------------|
 | `signoff/primitives.toml`  | primitive cells, the kit PCell comparison, the ring and array checks, the driver-sized stack and pad benches, the strap_open fault |
-| `signoff/tile.toml`        | the drawn driver tile: drc, lvs against the schematic, pex, the geometry bench (guard ring and bypass arrays), the strap_open and ring_cut faults |
-| `signoff/driver.toml`      | the driver's rows on its schematic, with the drawn port paths in the package include: sparam, supply, ripple, p1db, imd3 and volterra benches, the gmo11 and half_fingers faults, every locked row |
+| `signoff/driver.toml`      | the drawn driver tile: drc, lvs against the schematic, pex, and every locked row on its merged extraction, by the sparam, supply, ripple, p1db, imd3, volterra and geometry benches; the gmo11_dropped, half_fingers, strap_open and ring_cut faults |
 
-The tile is signed off in `signoff/tile.toml`, not in `driver.toml`: with
-the layout set there, signoff runs every row on Magic's netlist, in which
-each of the stack's 640 fingers is its own device, and the benches do not
-fit CI on it (section 4). `driver.toml` takes the layout once the finger-merged extraction exists.
+The driver's rows run on Magic's extraction of the tile with its parallel
+fingers merged (`mbark/driver/merge.py`, named by `extracted` in
+`driver.toml`), because Magic writes each of the stack's 640 fingers as its
+own device and the benches do not fit CI on that netlist (section 4). `make
+merged-check` compares the two netlists (sizing report, section 11).
 Metal density is not checked on the tile: the tile is a block of a shuttle
 die, and fill is added at the chip level, where density is judged over the
 die.
@@ -123,10 +123,11 @@ cascode_s320r4) and the two pads (pad_60 and pad_80).
 The log lists them in the order lvs, pex, spec, drc on 8 cores, so they
 appear to run side by side, and their times should not be added.
 
-The tile configuration signs off the drawn driver tile. Its checks, from
-`signoff run signoff/tile.toml` alone on 8 cores and under
+Before the driver's configuration took the layout, a configuration of its
+own (`signoff/tile.toml`, removed since) signed off the drawn tile. Its
+checks, from `signoff run signoff/tile.toml` alone on 8 cores and under
 `taskset -c 0,1` (branch issue21-tile, after 6d5093e), are given in the
-following table.
+following table. The same checks now run in `driver.toml`.
 
 | Check                          | 8 cores | 2 cores |
 |--------------------------------|---------|---------|
@@ -211,6 +212,8 @@ following make targets.
 | `make ripple-settle-study` | the ripple bench's 1 MHz case with its phase start against plainly settled runs, at three Newton tolerances |
 | `make compression-study` | p1db and imd3 benches with settling, step, record, levels and tolerance changed one at a time |
 | `make tolerance-ends`  | p1db and imd3 benches at both ends of IREF and LS, and the end where each row is worst |
+| `make merged-check`    | sparam at every corner, p1db and ripple at tt, on the merged extraction and on Magic's, within 0.05 dB, 0.002 of mu and 0.2 dB (about 6 min on 6 workers) |
+| `python benches/studies/net_capacitance.py` | the layout estimate's capacitance of each RF net against Magic's, and the extracted bond pad |
 | `make layout-estimate-study` | sparam bench to 200 GHz on the estimate netlist with the paths drawn by the tile's layout, inside paths at twice their inductance; prints the drawn and the planned inductance of each path |
 | `make pictures`        | the datasheets' pictures: cascode_s320r4 and the driver tile rendered from their GDS by KLayout, and the floorplan sketch |
 
