@@ -12,9 +12,24 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+STUDIES = ROOT / "benches" / "studies"
+
+
 @pytest.fixture
 def cases():
     return CASES
+
+
+def load_study(name):
+    """A study of benches/studies by its file name, loaded afresh; the
+    studies import each other from their own folder."""
+    import importlib.util
+    if str(STUDIES) not in sys.path:
+        sys.path.insert(0, str(STUDIES))
+    spec = importlib.util.spec_from_file_location(name, STUDIES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def _post(name, folder):

@@ -2,23 +2,13 @@
 # test_merged_check.py  comparison of the merged and Magic's netlist runs
 # ---------------------------------------------------------------------------
 
-import importlib.util
-import pathlib
-import sys
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-STUDIES = ROOT / "benches" / "studies"
-sys.path.insert(0, str(STUDIES))
+from conftest import load_study
 
 
 def study():
-    spec = importlib.util.spec_from_file_location("merged_check",
-                                                  STUDIES / "merged_check.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_study("merged_check")
 
 
 def runs(changes=()):

@@ -2,25 +2,14 @@
 # test_net_capacitance.py  Magic's capacitance per net, counted at both ends
 # ---------------------------------------------------------------------------
 
-import importlib.util
-import pathlib
-import sys
-
 import pytest
 
+from conftest import load_study
 from mbark.driver import netlist
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-STUDIES = ROOT / "benches" / "studies"
-sys.path.insert(0, str(STUDIES))
 
 
 def study():
-    spec = importlib.util.spec_from_file_location("net_capacitance",
-                                                  STUDIES / "net_capacitance.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_study("net_capacitance")
 
 
 def test_magic_totals_count_both_ends():

@@ -179,9 +179,10 @@ The build folder of one CI run held 1.2 GB on a9abee7, 1.1 GB of it the
 p1db records, and 221 MB on 6014a85, 90 MB of it the p1db records (`du -sh`
 of the clean clones' `build` after `.ci/run`).
 
-The driver's benches will run on extracted netlists, where Magic gives every
-finger of the cascode stack its own device. The measured cost of that is
-given in the following table. These runs are not part of CI.
+The driver's benches run on the merged extraction (section 3), because
+Magic gives every finger of the cascode stack its own device. The measured
+cost of Magic's own netlist is given in the following table. These runs are
+not part of CI.
 
 | Item                                                   | Figure  | Run              |
 |--------------------------------------------------------|---------|------------------|
@@ -190,7 +191,15 @@ given in the following table. These runs are not part of CI.
 | 100 ns transient at 2.4 GHz, 64 points a period, 1 core | 165 s  | `make cascode-tran` |
 
 At that rate one simulated microsecond of the stack alone costs about
-1650 s on one core.
+1650 s on one core. On the whole tile, `make merged-check` measured the
+runs of the following table, each on one core with six runs sharing the
+machine (sizing report, section 11.3).
+
+| Bench, one run                 | Merged extraction | Magic's netlist |
+|--------------------------------|-------------------|-----------------|
+| sparam, one corner, 8 conditions | 1.9 to 3.6 s    | 39.6 to 42.5 s  |
+| p1db, tt at 1.08 V             | 35.8 s            | 226.3 s         |
+| ripple, tt                     | 40.3 s            | 305.8 s         |
 
 ## 5 Studies
 
