@@ -1820,9 +1820,10 @@ of a turned finger are summed on its other side. The kit's model takes given
 ``ad``, ``as``, ``pd`` and ``ps`` as the device's totals. Capacitors,
 resistors, cmim units and rppd bodies are written as Magic gave them. Each
 merged transistor takes the name of its schematic device (``xm12_xl1`` for
-the stack's M1), so that the supply bench can probe it. On the tile the
-merge writes 19 transistors for Magic's 834, and keeps the 163 capacitors
-and 13 resistors. signoff's pex accepts it: it matches the schematic and
+the stack's M1), so that the supply bench can probe it. On the
+capacitance-only extraction of the tile the merge writes 19 transistors for
+Magic's 834, and keeps the 163 capacitors and 13 resistors. The extraction
+with wire resistance is reduced as in section 11.4. signoff's pex accepts it: it matches the schematic and
 holds more than half of Magic's capacitance.
 
 11.2 Gate fringe of merged fingers
@@ -1937,8 +1938,9 @@ The runs took the times in the following table, each on one core.
 an extraction with wire resistance (4732 resistors, 860 devices, 28 s). The
 same sparam runs compared it with the capacitance-only extraction
 (``merged_check.py --merged build/extracted/driver.spice --magic
-build/extracted/rc/driver.spice --labels c rc --sparam-only``). The
-resistance moves every figure past the limits of the second simulation:
+build/extracted/rc/driver.spice --labels c rc --sparam-only``, both Magic's
+own). The resistance moves every figure past the limits of the second
+simulation:
 
 - S21 falls by 0.67 to 0.82 dB (largest at ff_cold, IREF +10 %, LS_min,
   LG_max)
@@ -1946,14 +1948,54 @@ resistance moves every figure past the limits of the second simulation:
 - mu_min rises by up to 0.020 (0.9886 to 1.0000 at tt, IREF -10 %, LS_min,
   LG_max)
 
-Only 11 of the 72 figures, all of them mu_min, were within the limits. One sparam corner took
-about 2 min on one core on the rc extraction, against 24 s on the
-capacitance-only one. The signed-off netlist does not yet carry the
-resistance: a form that keeps the fingers merged (a lumped resistance for
-each merged terminal, reduced from the resistor network) is not built. The
-rows are therefore judged on a netlist whose S21 is 0.7 to 0.8 dB higher
-than with resistance. This is listed in ``signoff/pending`` under
-mbark:study:rc.
+Only 11 of the 72 figures, all of them mu_min, were within the limits. Most
+of the resistance lies in the source, drain and bulk wiring: of Magic's
+4732 resistors, the gate net g1 has 17.
+
+The signed-off netlist therefore carries the resistance.
+``mbark/driver/reduce.py`` reduces each net's resistor network onto the
+merged terminals, and the merge writes one resistor between each pair of
+terminals of a net. The two attempts are given in the following table, each
+against Magic's own extraction with resistance (sparam at the three corners,
+``merged_check.py --merged build/extracted/rc/driver_merged.spice --magic
+build/extracted/rc/driver.spice --sparam-only``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Reduction
+     - Largest S21, S11, mu_min difference
+     - Figures within limits
+   * - 1
+     - Schur complement with every merged terminal's finger nodes shorted
+     - +0.282 dB, +0.068 dB, 0.0000
+     - 37 of 72
+   * - 2
+     - equal currents spread over each terminal's finger nodes, and the
+       mean voltage of those nodes (negative pair conductances kept)
+     - -0.0061 dB, +0.0092 dB, 0.0000
+     - 72 of 72
+
+Shorting the fingers puts their wires in parallel, which understates the
+resistance that equal finger currents meet. For two fingers fed through
+r1 and r2, the shorted form gives r1 r2 / (r1 + r2), and equal currents
+give (r1 + r2) / 4. ``tests/test_merge.py`` checks the second at 2 and
+6 ohm in both orders. The averaged form gives a few negative conductances
+between terminals of VSS, VDD, vcn, vcg and IREF. The largest is -0.137 S
+on VSS, against 97.8 S in all. They are written as they are, since the
+network as a whole stays passive. A capacitor on an inner node of a net is
+shared among the terminals by the node's weights, taken with the terminals'
+nodes shorted. The shared middle diffusion of the stack makes the lower
+device's drains and the upper device's sources the same nodes, so the middle
+net is one node and its resistance is left out.
+
+From this revision ``driver.toml`` sets ``parasitics = "rc"``, and the
+signed-off netlist is the merged extraction with resistance: 19
+transistors, 1011 reduced resistors (and Magic's 13 that tie floating
+nodes), 751 capacitors of Magic's shared onto the terminals and 10 of gate
+fringe. signoff's pex accepts it, with 3317 fF and 1024 resistors of
+wiring.
 
 11.5 Estimate against Magic's capacitance
 -----------------------------------------

@@ -222,3 +222,54 @@ def test_merged_with_fringe_against_the_fingers(tmp_path):
     # without the fringe the merged device is short by about 5.6 fF of 19 fF
     assert fingers - plain == pytest.approx(5.57e-15, rel=0.02)
     assert compensated == pytest.approx(fingers, rel=0.005)
+
+
+# ---------------------------------------------------------------------------
+# Wire resistance reduced onto merged terminals
+# ---------------------------------------------------------------------------
+
+def rc_netlist(r1, r2):
+    """Two source fingers fed from the port S through their own wires."""
+    return netlist(f"X1 D G S__t1 VSS {FINGER}", f"X2 D G S__t2 VSS {FINGER}",
+                   f"Rw0 S S__n1 {r1}", f"Rw1 S__n1 S__t1 1e-9",
+                   f"Rw2 S S__t2 {r2}", caps=("Cw0 S__n1 VSS 2f",))
+
+
+@pytest.mark.parametrize("r1, r2", [(2.0, 6.0), (6.0, 2.0)])
+def test_resistance_reduced_for_equal_finger_currents(r1, r2):
+    # equal currents I/2 in both fingers: mean source voltage I (r1 + r2) / 4
+    from mbark.driver import reduce
+    text, (read, written, _) = merge.merge_text(rc_netlist(r1, r2), "cell")
+    assert (read, written) == (2, 1)
+    sub = spice.read(text, "cell")
+    (device,) = sub.devices
+    source = device.nodes[2]
+    assert reduce.base(source) == "S" and source != "S"
+    (wire,) = [r for r in sub.resistors if {r[1], r[2]} == {"S", source}]
+    assert wire[3] == pytest.approx((r1 + r2) / 4, rel=1e-6)
+    # the capacitor on the inner node goes to the port and the terminal by
+    # the node's weights, in all 2 fF
+    assert sum(c[3] for c in sub.capacitors if c[0].startswith("Cw0")) == \
+        pytest.approx(2e-15)
+
+
+def test_reduction_by_hand_against_shorted_fingers():
+    # shorted fingers would give r1 r2 / (r1 + r2) = 1.5 ohm, not 2 ohm
+    text, _ = merge.merge_text(rc_netlist(2.0, 6.0), "cell")
+    wires = [r for r in spice.read(text, "cell").resistors if r[0].startswith("Rr_")]
+    assert [round(r[3], 6) for r in wires] == [2.0]
+
+
+def test_a_negative_wire_is_refused():
+    from mbark.driver import reduce
+    with pytest.raises(reduce.ReduceError):
+        merge.merge_text(rc_netlist(-2.0, 6.0), "cell")
+
+
+def test_a_network_in_pieces_is_refused():
+    # the second finger's source reaches the port by no wire
+    from mbark.driver import reduce
+    text = netlist(f"X1 D G S__t1 VSS {FINGER}", f"X2 D G S__t2 VSS {FINGER}",
+                   "Rw0 S S__t1 2.0", "Rw1 S__n1 S__n2 1.0", caps=())
+    with pytest.raises(reduce.ReduceError, match="pieces"):
+        merge.merge_text(text, "cell")
