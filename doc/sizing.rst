@@ -1990,12 +1990,31 @@ nodes shorted. The shared middle diffusion of the stack makes the lower
 device's drains and the upper device's sources the same nodes, so the middle
 net is one node and its resistance is left out.
 
-From this revision ``driver.toml`` sets ``parasitics = "rc"``, and the
-signed-off netlist is the merged extraction with resistance: 19
+With ``-D parasitics=rc`` the merged extraction with resistance holds 19
 transistors, 1011 reduced resistors (and Magic's 13 that tie floating
 nodes), 751 capacitors of Magic's shared onto the terminals and 10 of gate
 fringe. signoff's pex accepts it, with 3317 fF and 1024 resistors of
-wiring.
+wiring. The whole second simulation on it (``make merged-check`` after a
+build with rc, 6 workers, 43 min) gave 74 of 74 figures within limits:
+S21 -0.0062 dB, S11 +0.0092 dB, mu_min 0.0000, OP1dB -0.0003 dB and the
+sideband +0.0073 dB at their largest.
+
+CI still signs off on the capacitance-only merged netlist
+(``parasitics = "c"`` in ``driver.toml``). On the one with resistance the
+ripple bench took 303 s and the p1db bench 191 s a run. On the
+capacitance-only one they took 40 s and 36 s. Both pairs of times come
+from ``merged_check.py`` runs, but the machine was more heavily shared
+during the rc run. With 123 ripple runs and 125 p1db runs, the rc netlist
+does not fit CI. A whole ``signoff run signoff/driver.toml`` with rc took
+46 min on 8 cores, shared with the second simulation. It gave S21 8.276 dB,
+S11 -8.858 dB and mu 1.000001 at their worst. Against the capacitance-only
+run of section 11.6 that is 0.67 dB less S21, and mu is met. Its supply
+rows gave no value, because the merge then named the transistors only on
+capacitance-only nets. That is mended, and the supply rows on rc were not
+run again. Why the reduced netlist slows the transients this much was not
+found. The rows are therefore judged on a netlist whose S21 is about
+0.7 dB higher than with resistance, and whose mu is lower. This is listed
+in ``signoff/pending`` under mbark:study:rc.
 
 11.5 Estimate against Magic's capacitance
 -----------------------------------------
@@ -2049,8 +2068,8 @@ netlist has both, and keeps the paths' inductance and resistance.
 11.6 Rows on the merged extraction
 ----------------------------------
 
-A whole ``signoff run signoff/driver.toml`` on this revision (8 cores,
-9 min 37 s) ran every row on the merged extraction. The rows are set beside
+A whole ``signoff run signoff/driver.toml`` (8 cores, 9 min 37 s, on the
+capacitance-only merged extraction) ran every row on the merged extraction. The rows are set beside
 the schematic with the drawn port paths (section 10.3) in the following
 table.
 

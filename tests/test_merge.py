@@ -273,3 +273,10 @@ def test_a_network_in_pieces_is_refused():
                    "Rw0 S S__t1 2.0", "Rw1 S__n1 S__n2 1.0", caps=())
     with pytest.raises(reduce.ReduceError, match="pieces"):
         merge.merge_text(text, "cell")
+
+
+def test_reduced_terminals_keep_the_schematic_names():
+    schematic = (".subckt cell D G S VSS\nXM1 D G S VSS sg13_lv_nmos w=4u l=0.13u ng=2\n"
+                 ".ends cell\n")
+    text, _ = merge.merge_text(rc_netlist(2.0, 6.0), "cell", schematic=schematic)
+    assert [device.name for device in devices(text)] == ["xm1"]

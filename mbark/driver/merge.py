@@ -161,7 +161,8 @@ def schematic_names(merged, flat):
     for device in merged:
         name = device.name
         if device.model.lower() in MOS:
-            drain, gate, source, bulk = (net.lower() for net in device.nodes)
+            # a node of a reduced net (NET__rK) is matched by its net
+            drain, gate, source, bulk = (reduce.base(net).lower() for net in device.nodes)
             paths = index.get((device.model.lower(), gate, bulk,
                                tuple(sorted((drain, source))),
                                _round(device.parameters["l"])))
