@@ -90,19 +90,18 @@ times are given in the following table.
 
 | Step     | 8 cores | 2 cores | Run                                      |
 |----------|---------|---------|------------------------------------------|
-| install  | 28 s    | 24 s    | `.ci/run` on a clean clone of cbb76b5 (8 cores) and of 709b14a (2 cores) |
-| test     | 116 s   | 118 s   | same runs                                |
-| build    | 8 s     | 8 s     | same runs                                |
-| signoff  | 617 s   | 2122 s  | same runs, primitives, tile and driver   |
-| total    | 769 s   | 2272 s  | same runs                                |
+| install  | 27 s    | 24 s    | `.ci/run` on clean clones of c7d9619     |
+| test     | 121 s   | 108 s   | same runs                                |
+| build    | 13 s    | 13 s    | same runs, Magic's extraction and the merge included |
+| signoff  | 583 s   | 1913 s  | same runs, primitives and driver         |
+| total    | 744 s   | 2058 s  | same runs                                |
 
-The 2-core run was limited with `taskset -c 0,1`. Neither run had the
-machine to itself: a ripple study shared the cores during the 8-core run,
-and other simulations ran on cores 2 to 7 during the 2-core run, so both
-totals are upper figures. The clean clones of 5e3385e took 456 s and
-1347 s on 8 and 2 cores, before the tile was drawn. The tile configuration
-adds about a minute (section 4, its own table); how much of the rest of the
-rise came from the shared cores was not separated. On b901f7d (8 cores) and
+The 2-core run was limited with `taskset -c 0,1`. Each run had the machine
+to itself. From c7d9619 the driver's rows run on the merged extraction of
+the drawn tile. Before that, the tile's own configuration and the driver's
+rows on the schematic took 769 s and 2272 s (cbb76b5 and 709b14a, with other
+runs sharing the machine), and the clean clones of 5e3385e took 456 s and
+1347 s, before the tile was drawn. On b901f7d (8 cores) and
 4697dc4 (2 cores), before the floorplan estimate, the same steps took 575 s
 and 1343 s, and on 6014a85 515 s and 1605 s, so the machine's speed from run
 to run moves these figures more than the changes between those commits.
