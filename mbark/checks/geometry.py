@@ -139,7 +139,7 @@ def ring_closed(path, top_name, ring=None, enclosed=()):
 def arrays_in(text, top_name):
     """Array subcircuits placed in top_name, and the cap_cmim units of each."""
     definitions = {}
-    for name in _subcircuit_names(text):
+    for name in spice.subcircuit_names(text):
         definitions[name] = spice.read(text, name)
     units = {name: [device for device in sub.devices if device.model == "cap_cmim"]
              for name, sub in definitions.items()}
@@ -153,15 +153,6 @@ def arrays_in(text, top_name):
             count, found = wanted.get(device.model, (0, units[device.model]))
             wanted[device.model] = (count + 1, found)
     return wanted
-
-
-def _subcircuit_names(text):
-    names = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            names.append(words[1])
-    return names
 
 
 def array_ok(layout, cell, devices, transform=None):
@@ -278,7 +269,7 @@ def ring_netlists(config, rings):
     found = {}
     own = os.environ.get("SIGNOFF_NETLIST")
     if own:
-        names = _subcircuit_names(pathlib.Path(own).read_text())
+        names = spice.subcircuit_names(pathlib.Path(own).read_text())
         for name in rings:
             if name in names:
                 found[name] = pathlib.Path(own)

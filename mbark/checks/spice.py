@@ -96,3 +96,13 @@ def read(text, name):
     if found is None:
         raise NetlistError(f"no subcircuit {name}")
     return found
+
+
+def subcircuit_names(text):
+    """Names of the subcircuits a text defines, in their order."""
+    names = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            names.append(words[1])
+    return names

@@ -123,9 +123,7 @@ def flatten(text, top):
     hierarchical netlist, nets named as signoff names them in the extracted
     one: a port by its top-level net, an inner net by its path joined with
     underscores (x1/n becomes x1_n), in lower case."""
-    names = [line.split()[1] for line in text.splitlines()
-             if line.split() and line.split()[0].lower() == ".subckt"]
-    cells = {name.lower(): spice.read(text, name) for name in names}
+    cells = {name.lower(): spice.read(text, name) for name in spice.subcircuit_names(text)}
     if top.lower() not in cells:
         raise MergeError(f"the schematic has no subcircuit {top}")
     found = []

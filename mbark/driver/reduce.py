@@ -97,7 +97,7 @@ def reduce(terminals, ports, resistors, capacitors):
             for node in inner:
                 shares[node] = [(net, 1.0)]
             continue
-        _, weights, reached = _schur(roots, inner, network, groups)
+        weights, reached = _weights(roots, inner, network, groups)
         conductance = _averaged(roots, nodes, network, groups)
         for i in range(len(roots)):
             for j in range(i + 1, len(roots)):
@@ -146,9 +146,9 @@ def _names(net, roots, groups):
     return names
 
 
-def _schur(roots, inner, network, groups):
-    """Conductance matrix among the groups, each inner node's weights to
-    them, and whether each inner node reaches a group at all."""
+def _weights(roots, inner, network, groups):
+    """Each inner node's DC weights to the groups, the groups' nodes shorted,
+    and whether each inner node reaches a group at all."""
     k, index = len(roots), {}
     for position, root in enumerate(roots):
         index[root] = position
@@ -168,16 +168,11 @@ def _schur(roots, inner, network, groups):
         matrix[j, i] -= g
     reached = _reached(matrix, k)
     keep = [k + row for row in range(len(inner)) if reached[row]]
-    gg = matrix[:k, :k]
-    if not keep:
-        return gg, np.zeros((len(inner), k)), reached
-    gi = matrix[:k, keep]
-    ii = matrix[np.ix_(keep, keep)]
-    solved = np.linalg.solve(ii, gi.T)            # inner x groups
-    conductance = gg - gi @ solved
     weights = np.zeros((len(inner), k))
-    weights[[row - k for row in keep]] = -solved
-    return conductance, weights, reached
+    if keep:
+        solved = np.linalg.solve(matrix[np.ix_(keep, keep)], matrix[:k, keep].T)
+        weights[[row - k for row in keep]] = -solved
+    return weights, reached
 
 
 def _averaged(roots, nodes, network, groups):
