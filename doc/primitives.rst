@@ -605,10 +605,10 @@ extraction with capacitance only) on this revision.
      - 390 um2
      - 74.3 fF
    * - cascode_s320r4
-     - 320 fingers of 2 um, 0.13 um, each device, 4 rows, strapped
+     - 320 fingers of 2 um, 0.13 um, each device, 4 rows, strapped, with planes
      - 12 mA
-     - 3044 um2
-     - 491 fF
+     - 3547 um2
+     - 593 fF
    * - mirror_n1
      - nmos 2 to 2 fingers of 1 um, 0.13 um
      - 0.05 mA reference

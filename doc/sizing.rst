@@ -1481,11 +1481,11 @@ was not separated. The stretch row vds_p1db rose from 1.738 to 1.784 V.
 --------------------------
 
 The estimate follows the plan's list and leaves out the wiring inside the
-stack, which the extraction of cascode_s320r4 already gives (491 fF in all,
-126 fF on G1, primitive report, section 2.1). The study's ``--wiring``
-option extracts the library cell drawn at the stack's sizes with ``signoff
-extract`` and writes its capacitors into the stack's subcircuit. At the
-chosen point it gives the figures in the following table.
+stack, which the extraction of cascode_s320r4 already gives (without planes,
+491 fF in all, 126 fF on G1, primitive report, section 2.1). The study's
+``--wiring`` option extracts the library cell drawn at the stack's sizes with
+``signoff extract`` and writes its capacitors into the stack's subcircuit. At
+the chosen point it gives the figures in the following table.
 
 .. list-table::
    :header-rows: 1
